@@ -1,0 +1,42 @@
+"""Wake-up: when the codes settle and when data-valid rises, from the release of pd."""
+
+import argparse
+
+import numpy as np
+
+import adc_measure as measure
+
+
+def work():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--file", default="wake.dat")
+    parser.add_argument("--edge", choices=("rise", "fall"), default="fall")
+    options = parser.parse_args()
+
+    folder, vdd = measure.run_folder(), measure.supply()
+    table = measure.read_table(folder / options.file)
+    time = measure.column(table, "time")
+    releases = measure.crossings(time, measure.column(table, "v(pd)"), vdd / 2, False)
+    if len(releases) != 1:
+        raise measure.MeasureError(f"pd falls {len(releases)} times, where the bench releases it once")
+    release = releases[0]
+
+    edges = measure.crossings(time, measure.column(table, "v(clk)"), vdd / 2, options.edge == "rise")
+    edges = edges[edges > release]
+    if len(edges) < 4:
+        raise measure.MeasureError("fewer than four clock edges after the release")
+    codes = measure.codes_at(table, edges, vdd)
+    settled, final = measure.settle_time(edges, codes)
+    first, lasting = measure.valid_rise(time, measure.column(table, "v(valid)"), vdd)
+    if first < release:
+        raise measure.MeasureError("data-valid is high before pd is released")
+
+    print("codes:", " ".join(str(code) for code in codes))
+    print(f"final_code = {final}")
+    print(f"settle_us = {(settled - release) * 1e6:.4f}")
+    print(f"valid_us = {(lasting - release) * 1e6:.4f}")
+    print(f"valid_margin_us = {(first - settled) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    measure.main(work)
