@@ -1,0 +1,16 @@
+* SELPA ramp: 128 samples, two a code, whole converter
+.include selpa_fixture.inc
+.include ramp_input.inc
+
+* CLOCK AND POWER-DOWN
+vclk_src clk_src 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
+vpd_src pd_src 0 0
+
+.control
+save clk d5 d4 d3 d2 d1 d0 valid
+tran 0.5n 6.75u
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat v(clk) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end
