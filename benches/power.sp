@@ -6,6 +6,12 @@
 vinp_src inp_src 0 pulse(0.22 0.78 10n 1n 1n 49n 100n)
 vinn_src inn_src 0 pulse(0.78 0.22 10n 1n 1n 49n 100n)
 
+* CONVERGENCE
+* The summing nodes and CMFB nodes of the four stages see only capacitors at DC, and the
+* operating point of the whole converter fails without a path to ground. 1 Gohm a node moves
+* a held charge by about 0.01 % in a half period.
+.option rshunt=1e9
+
 * CLOCK AND POWER-DOWN
 vclk_src clk_src 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
 vpd_src pd_src 0 0

@@ -1,54 +1,66 @@
 .subckt selpa_sacmp inp inn refp refn clk q qb vdd vss
 
 * INPUT QUAD
-* The clock switches sit above the input quad, whose sources stay at vss. A tail switch
-* would swing the common source by 0.5 V at every strobe and kick up to 100 mV of
-* differential charge into a signal that is driven by an op-amp.
-XMinp dl inp vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
-XMrefn dl refn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
-XMinn dr inn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
-XMrefp dr refp vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
+* The quad drains are precharged to vdd and discharged by the quad while clk is high, so the
+* latch sees the input difference integrated over about 0.5 ns, not the clock-switch mismatch.
+XMinp fl inp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
+XMrefn fl refn tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
+XMinn fr inn tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
+XMrefp fr refp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
 
-* CLOCK SWITCHES
-XMswl xl clk dl vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMswr xr clk dr vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* TAIL SWITCH
+* Kept weak on purpose. The tail then settles near 0.2 V instead of vss, the quad runs close to
+* weak inversion with more gain, and the tail swing that kicks the inputs stays near 0.3 V.
+XMtail tail clk vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwtail tail vss 3f
 
-* REGENERATIVE PAIR
-XMnl sl sr xl vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMnr sr sl xr vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMpl sl sr vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMpr sr sl vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* INPUT KICK COMPENSATION
+* When the tail falls, the forming channels pull inp and inn down in common mode. The ladder taps
+* do not move, and the high input has the larger gm, so that common-mode kick alone shifted the
+* threshold by 40 to 80 mV behind the 1 kohm op-amp output. These channels vanish as clk rises
+* and return a charge that also grows with the input level. Sized at tt for both threshold levels.
+XMkp clk inp clk vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XMkn clk inn clk vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u
 
-* PRECHARGE
-XMrsl sl clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrsr sr clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrxl xl clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrxr xr clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cwsl sl vss 2f
-Cwsr sr vss 2f
+* INTEGRATOR PRECHARGE
+XMpfl fl clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpfr fr clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwfl fl vss 3f
+Cwfr fr vss 3f
+
+* CLOCK INVERTER
+XMckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Cwclk clk vss 4f
+Cwclkb clkb vss 2f
 
-* OUTPUT BUFFERS
-* The regenerative nodes drive only these inverters. Loaded directly by the SR latch, they
-* saw a gate load that depended on the held state and the comparator kept its last decision
-* up to about 30 mV past the threshold.
-XMbl1n sla sl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; light load on sl
-XMbl1p sla sl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbl2n slb sla vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbl2p slb sla vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbr1n sra sr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; light load on sr
-XMbr1p sra sr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbr2n srb sra vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMbr2p srb sra vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* LATCH
+* Mhl and Mhr hold both outputs at vss until the integrator nodes fall below their threshold.
+* The side with the larger input current is released first and goes high.
+XMhl ol fl vss vss sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMhr or fr vss vss sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnl ol or vss vss sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnr or ol vss vss sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpl ol or lt vdd sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpr or ol lt vdd sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlt lt clkb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cwol ol vss 2f
+Cwor or vss 2f
+
+* SET AND RESET INVERTERS
+XMsin setb ol vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsip setb ol vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrin resetb or vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrip resetb or vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NAND SR LATCH
-XMsp1 qi slb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsp1 qi setb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsp2 qi qbi vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsn1 qi slb ms vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsn1 qi setb ms vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsn2 ms qbi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrp1 qbi srb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrp1 qbi resetb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrp2 qbi qi vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrn1 qbi srb mr vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrn1 qbi resetb mr vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrn2 mr qi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUT DRIVERS

@@ -24,7 +24,7 @@ XMspp sp spb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMsnn snb sn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsnp snb sn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* zero select: NOR of phiab, sp and sn
+* zero select: NOR of phiab, sp and sn, so vcm closes only after the reference switches open
 XMza1 sz phiab vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMza2 sz sp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMza3 sz sn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -34,6 +34,21 @@ XMzp3 za2 sn vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.6
 XMszn szb sz vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMszp szb sz vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* GATE DRIVERS
-XMdpn spd spb vss vss sg13_lv_nmos w=WDN l=0.13u as=ASDN ad=ASDN ps=PSDN pd=PSDN
-XMdpp spd spb vdd vdd sg13_lv_pmos w=WDP l=0.13u as=ASDP ad=ASDP ps=PSDP pd=PSDP
+* POSITIVE PLATES
+* vrefp passes through the PMOS and vrefn through the NMOS, so each gate keeps one wide device.
+XMppn vrefp sp outp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMppp vrefp spb outp vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; about 550 ohm at ss_cold
+XMpzn vcm sz outp vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; the PMOS is nearly off at 0.5 V, about 750 ohm at ss_cold
+XMpzp vcm szb outp vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMpnn vrefn sn outp vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMpnp vrefn snb outp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* NEGATIVE PLATES
+XMnnn vrefn sp outn vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMnnp vrefn spb outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnzn vcm sz outn vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XMnzp vcm szb outn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMnpn vrefp sn outn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnpp vrefp snb outn vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+.ends selpa_subdac

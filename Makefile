@@ -1,0 +1,36 @@
+PYTHON ?= python3
+BUILD := build/rtl
+RTL := rtl/selpa_dig.sv
+COSIM := $(BUILD)/selpa_dig_cosim.vvp
+
+.PHONY: all rtl test ramp signoff clean
+
+all: rtl
+
+# RTL
+# The co-simulation image is what the converter decks load through d_cosim.
+rtl: $(COSIM) $(BUILD)/selpa_dig.json
+
+$(COSIM): rtl/selpa_dig_cosim.sv $(RTL) | $(BUILD)
+	iverilog -g2012 -Wall -o $@ rtl/selpa_dig_cosim.sv $(RTL)
+
+# Synthesis check: the logic must map to gates before it reaches the flow.
+$(BUILD)/selpa_dig.json: $(RTL) | $(BUILD)
+	yosys -q -p "read_slang $(RTL); synth -top selpa_dig; check -assert; write_json $@"
+
+$(BUILD):
+	mkdir -p $@
+
+# TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+
+# CONVERTER
+ramp: rtl
+	signoff sim signoff/selpa.toml ramp --corner tt
+
+signoff: rtl
+	signoff run signoff/selpa.toml
+
+clean:
+	rm -rf build
