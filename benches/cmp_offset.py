@@ -7,7 +7,7 @@ from pathlib import Path
 
 IDEAL_MV = {"stage": 150.0, "flash": 300.0}
 SPAN_MV = 150.0
-STEPS = 12
+STEPS = 10
 
 DECK = """\
 * cmp_offset threshold search

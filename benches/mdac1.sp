@@ -91,6 +91,7 @@ cl2n o2n vssa 330f
 * 1 Tohm shunt on every node gives the operating point a DC path. It is far too weak to act in
 * 700 ns.
 option rshunt=1e12
+option reltol=1e-4
 save vinp vinn o1p o1n o2p o2n phi1e phi2e
 tran 1n 712n
 let vin = v(vinp) - v(vinn)

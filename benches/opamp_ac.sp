@@ -17,8 +17,9 @@ XMp a onb b vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.4u pd=42.5
 * AMPLIFY-PHASE MDAC AROUND ONE OP-AMP
 * The probes sit between the op-amp outputs (oap, oan) and the network (outp, outn), so the DM
 * loop through Cf and the CM loop through the CMFB are both broken there. Each capacitor-only
-* node gets its DC through 1 MH from a copy of its own charge equation, so the operating point
-* is the one the transient ends at, and the inductors are open above 10 kHz.
+* node gets its DC through 1 GH from a copy of its own charge equation, so the operating point
+* is the one the transient ends at, and the inductors are open above 100 Hz. The sweep starts at
+* 1 kHz because the dominant pole of the op-amp lies near 10 kHz.
 .subckt amp_net vin vcm vq vcmx phi1 phi1b phi2 phi2b vbn vbp vbcm pd vdd vss tsp tsn top ton tcm
 + wcap=11.5u
 xota sp sn oap oan vcmfb vbn vbp vbcm pd vdd vss selpa_ota
@@ -59,9 +60,9 @@ bcm xcm 0 v = v(tcm) + 0.5*(v(outp) + v(outn) - v(top) - v(ton))
 rdsp xsp ysp 1e15
 rdsn xsn ysn 1e15
 rdcm xcm ycm 1e15
-lsp ysp sp 1e6
-lsn ysn sn 1e6
-lcm ycm vcmfb 1e6
+lsp ysp sp 1e9
+lsn ysn sn 1e9
+lcm ycm vcmfb 1e9
 .ends amp_net
 
 * SUPPLIES, BIAS AND PHASES
@@ -95,6 +96,9 @@ vtcm2 tcm2 0 0
 * STAGE 1 (200 fF) AND STAGES 2 TO 4 (100 fF)
 xs1 vin vcm vq vcmx phi1 phi1b phi2 phi2b vbn vbp vbcm pd vdd 0 tsp1 tsn1 top1 ton1 tcm1 amp_net wcap=11.5u
 xs2 vin vcm vq vcmx phi1 phi1b phi2 phi2b vbn vbp vbcm pd vdd 0 tsp2 tsn2 top2 ton2 tcm2 amp_net wcap=8.1u
+
+* The loop is probed at the 0.1 % level, so the tolerance is tighter than in the converter runs.
+.option reltol=1e-4
 
 .control
 save v(vdd) v(xs1.sp) v(xs1.sn) v(xs1.outp) v(xs1.outn) v(xs1.vcmfb) v(xs2.sp) v(xs2.sn) v(xs2.outp) v(xs2.outn) v(xs2.vcmfb)
@@ -189,7 +193,7 @@ foreach phase 180 0
   alter i.xs1.iprn acmag = 0
   alter i.xs2.iprp acmag = 0
   alter i.xs2.iprn acmag = 0
-  ac dec 20 100k 10g
+  ac dec 20 1k 10g
   if $phase = 180
     let tv1 = -(v(xs1.oap) - v(xs1.oan))/(v(xs1.outp) - v(xs1.outn))
     let tv2 = -(v(xs2.oap) - v(xs2.oan))/(v(xs2.outp) - v(xs2.outn))
@@ -209,7 +213,7 @@ foreach phase 180 0
   alter i.xs2.iprp acmag = 1
   alter i.xs2.iprn acmag = 1
   alter i.xs2.iprn acphase = $phase
-  ac dec 20 100k 10g
+  ac dec 20 1k 10g
   if $phase = 180
     let ia1 = i(v.xs1.vprp) - i(v.xs1.vprn)
     let ia2 = i(v.xs2.vprp) - i(v.xs2.vprn)
@@ -225,8 +229,8 @@ foreach phase 180 0
   let loop_s2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
   wrdata loop_{$mode}_s1.dat loop_s1
   wrdata loop_{$mode}_s2.dat loop_s2
-  meas ac dc_{$mode}_s1 find vdb(loop_s1) at=100k
-  meas ac dc_{$mode}_s2 find vdb(loop_s2) at=100k
+  meas ac dc_{$mode}_s1 find vdb(loop_s1) at=1k
+  meas ac dc_{$mode}_s2 find vdb(loop_s2) at=1k
 end
 destroy all
 .endc

@@ -1,6 +1,15 @@
 * SELPA power-down current, clock held low
 .include selpa_fixture.inc
 
+* SIMULATOR TOLERANCE
+* The codes need the residues to about 1 mV, far above the default tolerance, and a tighter one
+* makes a run of the whole converter at least 1.6 times as long.
+.option reltol=1e-3
+
+* The bridges of the logic make the simulator cut trtol to 1 for the whole circuit, which
+* nearly doubles the time points. The logic's edges are break points anyway.
+.option xtrtol=7
+
 * INPUT AT MID-SCALE
 vinp_src inp_src 0 0.5
 vinn_src inn_src 0 0.5

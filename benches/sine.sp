@@ -12,6 +12,15 @@ vinn_src inn_src 0 sin(0.5 -0.2832 9.53125meg 0 0 0)
 * a held charge by about 0.01 % in a half period.
 .option rshunt=1e9
 
+* SIMULATOR TOLERANCE
+* The codes need the residues to about 1 mV, far above the default tolerance, and a tighter one
+* makes a run of the whole converter at least 1.6 times as long.
+.option reltol=1e-3
+
+* The bridges of the logic make the simulator cut trtol to 1 for the whole circuit, which
+* nearly doubles the time points. The logic's edges are break points anyway.
+.option xtrtol=7
+
 * CLOCK AND POWER-DOWN
 vclk_src clk_src 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
 vpd_src pd_src 0 0

@@ -51,8 +51,10 @@ before design work started. No limit of the specification was eased.
        first-stage outputs drift up on leakage and the second-stage NMOS turn on, about 1.5 mA
        against 5 µA
      - Blocks pd_current
-     - A pd switch in every current path; second-stage PMOS gates cut from vcmfb and pulled to
-       vdda, first-stage outputs pulled to vssa
+     - A pd switch in every current path, first-stage outputs pulled to vssa. The plan cut the
+       second-stage PMOS gates from vcmfb and pulled them to vdda, but that dumped about 0.4 pF
+       at vdda onto the held vcmfb at wake-up (see the design notes). The second stage is cut by
+       PMOS source headers instead, and its gates stay on the held vcmfb.
      - Row pd_current (bench pd) at every corner, from the power-down operating point
    * - R6
      - A floating CMFB node drifts 0.4 V in about 100 µs of sleep at 85 C, and the SC-CMFB

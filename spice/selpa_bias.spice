@@ -20,10 +20,10 @@ XMpup vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XCvbp vbp vdd cap_cmim w=12u l=12u
 
 * INPUT COMMON MODE
-* A 1/5 copy of one input device at the same current density, lifted by 0.2 V so that the tail
+* A 1/5 copy of one input device at the same current density, lifted by 0.17 V so that the tail
 * keeps its saturation voltage at ss_cold.
 XMpcx vcmx vbp vdd vdd sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 10 uA
-XRcx vcmx cxr vss rppd w=0.5u l=33u b=0 ; 20 kohm
+XRcx vcmx cxr vss rppd w=0.5u l=28u b=0 ; 17 kohm
 XMncx cxr cxr vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCvcmx vcmx vss cap_cmim w=20u l=20u ; 0.6 pF for the top-plate switches
 

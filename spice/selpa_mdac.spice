@@ -25,14 +25,14 @@ XCs4n sumn bsn cap_cmim w=4.03u l=4.03u
 
 * FEEDBACK CAPACITORS
 * The units are 3.6 % shorter in one dimension, because beta is lower here than in stage 1.
-XCf1p sump bfp cap_cmim w=4.03u l=3.885u
-XCf2p sump bfp cap_cmim w=4.03u l=3.885u
-XCf3p sump bfp cap_cmim w=4.03u l=3.885u
-XCf4p sump bfp cap_cmim w=4.03u l=3.885u
-XCf1n sumn bfn cap_cmim w=4.03u l=3.885u
-XCf2n sumn bfn cap_cmim w=4.03u l=3.885u
-XCf3n sumn bfn cap_cmim w=4.03u l=3.885u
-XCf4n sumn bfn cap_cmim w=4.03u l=3.885u
+XCf1p sump bfp cap_cmim w=4.03u l=4.005u
+XCf2p sump bfp cap_cmim w=4.03u l=4.005u
+XCf3p sump bfp cap_cmim w=4.03u l=4.005u
+XCf4p sump bfp cap_cmim w=4.03u l=4.005u
+XCf1n sumn bfn cap_cmim w=4.03u l=4.005u
+XCf2n sumn bfn cap_cmim w=4.03u l=4.005u
+XCf3n sumn bfn cap_cmim w=4.03u l=4.005u
+XCf4n sumn bfn cap_cmim w=4.03u l=4.005u
 
 * SUMMING NODE SWITCHES
 XMtpn sump phise vcmx vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -22,14 +22,14 @@ XCs4n sumn bsn cap_cmim w=5.72u l=5.72u
 * FEEDBACK CAPACITORS
 * The units are 2.9 % shorter in one dimension, which cancels the loss of an op-amp loop gain of
 * about 310 at tt. The trim must follow the op-amp.
-XCf1p sump bfp cap_cmim w=5.72u l=5.555u
-XCf2p sump bfp cap_cmim w=5.72u l=5.555u
-XCf3p sump bfp cap_cmim w=5.72u l=5.555u
-XCf4p sump bfp cap_cmim w=5.72u l=5.555u
-XCf1n sumn bfn cap_cmim w=5.72u l=5.555u
-XCf2n sumn bfn cap_cmim w=5.72u l=5.555u
-XCf3n sumn bfn cap_cmim w=5.72u l=5.555u
-XCf4n sumn bfn cap_cmim w=5.72u l=5.555u
+XCf1p sump bfp cap_cmim w=5.72u l=5.662u
+XCf2p sump bfp cap_cmim w=5.72u l=5.662u
+XCf3p sump bfp cap_cmim w=5.72u l=5.662u
+XCf4p sump bfp cap_cmim w=5.72u l=5.662u
+XCf1n sumn bfn cap_cmim w=5.72u l=5.662u
+XCf2n sumn bfn cap_cmim w=5.72u l=5.662u
+XCf3n sumn bfn cap_cmim w=5.72u l=5.662u
+XCf4n sumn bfn cap_cmim w=5.72u l=5.662u
 
 * SUMMING NODE SWITCHES
 * These open first, on the early phase, so that the charge is fixed before the input switches open.

@@ -292,3 +292,36 @@ def test_phase_margin_script_prints_each_loop(tmp_path, order):
 
 def test_phase_margin_script_fails_with_no_sweep(tmp_path):
     assert run_script("phase_margin.py", tmp_path).returncode != 0
+
+
+# COMPARATOR THRESHOLD SEARCH
+
+import cmp_offset
+
+
+def search_log(stage_bracket, flash_bracket, steps=cmp_offset.STEPS, swing=1.2):
+    lines = [f"cmp_end low 0.0 {-swing} 0.15 {-swing}", f"cmp_end high 0.3 {swing} 0.45 {swing}"]
+    lines += [f"cmp_step {step} 0.15 {swing} 0.3 {-swing}" for step in range(steps)]
+    lines.append("cmp_bracket {} {} {} {}".format(*stage_bracket, *flash_bracket))
+    return "\n".join(lines) + "\n"
+
+
+def test_offsets_known_answer_and_sign():
+    found = cmp_offset.offsets(search_log((0.1510, 0.1512), (0.2950, 0.2952)), 1.2)
+    assert found["stage"] == pytest.approx(1.1, abs=1e-6)
+    assert found["flash"] == pytest.approx(-4.9, abs=1e-6)
+
+
+def test_offsets_incomplete_search_fails():
+    with pytest.raises(SystemExit):
+        cmp_offset.offsets(search_log((0.15, 0.1502), (0.3, 0.3002), steps=cmp_offset.STEPS - 1), 1.2)
+
+
+def test_offsets_unresolved_latch_fails():
+    with pytest.raises(SystemExit):
+        cmp_offset.offsets(search_log((0.15, 0.1502), (0.3, 0.3002), swing=0.2), 1.2)
+
+
+def test_offsets_simulator_error_fails():
+    with pytest.raises(SystemExit):
+        cmp_offset.offsets("Error: no such vector v(qstage)\n" + search_log((0.15, 0.1502), (0.3, 0.3002)), 1.2)

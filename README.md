@@ -1,8 +1,8 @@
 # SELPA
 
 SELPA is a 6-bit, 20 MS/s fully differential pipelined ADC hard macro for IHP SG13G2 at 1.2 V.
-It digitises the monitor signals of an optical-link transceiver (photodiode and equaliser-tap
-levels), sleeps between bursts, and returns valid codes within 1.5 µs of waking. Four 1.5-bit
+It serves the monitor path of an optical-link transceiver, sleeps between bursts, and must
+return valid codes within 1.5 µs of waking. Four 1.5-bit
 stages with gain-compensated capacitor MDACs are followed by a 2-bit flash. Every circuit is
 hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rppd, and the alignment logic is
 synthesisable SystemVerilog.
@@ -37,7 +37,7 @@ Dk in {-1, 0, +1} and the flash code F in 0..3. It appears 3 clock cycles after 
 
 ## Getting started
 
-The macro needs ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit
+The macro needs ngspice 45, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit
 under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the list in `signoff/pending`.
