@@ -28,6 +28,8 @@ test:
 # CONVERTER
 ramp: rtl
 	signoff sim signoff/selpa.toml ramp --corner tt
+	@echo "codes of samples 0 to 127:"
+	@tr '\n' ' ' < build/signoff/selpa.sim.ramp/spec/ramp/tt/ramp_codes.txt; echo
 
 signoff: rtl
 	signoff run signoff/selpa.toml

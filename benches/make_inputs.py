@@ -4,7 +4,7 @@ from pathlib import Path
 
 PERIOD = 50e-9
 CLOCK_DELAY = 10e-9   # first rising edge of the bench clock
-WARM_UP = 4           # periods before sample 0
+WARM_UP = 13          # periods before sample 0, after the release of pd at the first edge
 SAMPLES = 128
 STEP = 9.375e-3       # two samples a code
 EDGE = 1e-9

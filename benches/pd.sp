@@ -10,6 +10,11 @@
 * nearly doubles the time points. The logic's edges are break points anyway.
 .option xtrtol=7
 
+* At ss_cold the leakage is too small to hold the nodes that every switch leaves open, and with
+* trtol at 7 the run stopped on a time step too small. 1 Tohm a node holds them and moves a
+* held charge by less than 1e-6 in a half period.
+.option rshunt=1e12
+
 * INPUT AT MID-SCALE
 vinp_src inp_src 0 0.5
 vinn_src inn_src 0 0.5

@@ -2,12 +2,6 @@
 .include selpa_fixture.inc
 .include ramp_input.inc
 
-* CONVERGENCE
-* The summing nodes and CMFB nodes of the four stages see only capacitors at DC, and the
-* operating point of the whole converter fails without a path to ground. 1 Gohm a node moves
-* a held charge by about 0.01 % in a half period.
-.option rshunt=1e9
-
 * SIMULATOR TOLERANCE
 * The codes need the residues to about 1 mV, far above the default tolerance, and a tighter one
 * makes a run of the whole converter at least 1.6 times as long.
@@ -17,13 +11,20 @@
 * nearly doubles the time points. The logic's edges are break points anyway.
 .option xtrtol=7
 
+* At ss_cold the leakage is too small to hold the nodes that every switch leaves open, and with
+* trtol at 7 the run stopped on a time step too small. 1 Tohm a node holds them and moves a
+* held charge by less than 1e-6 in a half period.
+.option rshunt=1e12
+
 * CLOCK AND POWER-DOWN
 vclk_src clk_src 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
-vpd_src pd_src 0 0
+* The run starts from the power-down operating point, where the CMFB charges are held at their
+* nominal values, and pd falls just before the first clock edge.
+vpd_src pd_src 0 pwl(0 {vdd} 9.8n {vdd} 10n 0)
 
 .control
 save clk d5 d4 d3 d2 d1 d0 valid
-tran 0.5n 6.75u
+tran 0.5n 7.2u
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(clk) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

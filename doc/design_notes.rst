@@ -27,10 +27,19 @@ No operating point for the whole converter
 
 The summing nodes and the CMFB nodes of every stage see only capacitors at DC. Each stage alone
 found its operating point, but the four stages together failed in gmin stepping, source stepping
-and the transient operating point, with every node at NaN. The converter benches that start
-active (ramp, sine, power) now set `rshunt=1e9`, which moves a held charge by about 0.01 % in a
-half period. The block bench mdac1 uses 1e12. The wakeup and pd benches start in power-down,
-where the operating point converges without it.
+and the transient operating point, with every node at NaN. In power-down the operating point
+converges, because the static switches tie those nodes to vcm and vbias, so every converter bench
+now starts in power-down. The block bench mdac1 sets `rshunt=1e12` instead.
+
+Ramp codes lost to start-up
+---------------------------
+
+The first ramp run at tt started active from an operating point found with `rshunt=1e9`, where
+the op-amp outputs sat near the rail and the CMFB charges were undefined. Its first twelve
+samples, taken 0.2 to 0.8 µs into the run, read low and codes 1, 2 and 5 were missing, while the
+rest of the ramp was within one code. The ramp, sine and power benches now start from the
+power-down operating point, with pd released at the first clock edge, and the ramp and tone
+begin 13 periods later, about 0.3 µs after the wake-up settles at tt.
 
 Output common mode lost after the operating point
 -------------------------------------------------
@@ -137,3 +146,12 @@ Simulator time step cut by the logic bridges
 The converter runs took about 7 minutes a microsecond. The bridges to the RTL made the simulator
 cut trtol to 1 for the whole circuit, which nearly doubled the time points, and the converter
 benches set xtrtol back to 7. The KLU solver saves a further 15 %.
+
+Time step too small at ss_cold
+------------------------------
+
+With xtrtol at 7, the ramp and wakeup runs at ss_cold stopped on a time step too small after 1.1
+to 1.6 µs. At -40 C the leakage is too small to hold the nodes that every switch leaves open at
+times (bottom plates, boost nodes, sub-DAC outputs). Without xtrtol the run went through at
+twice the cost, and with a 1 TΩ shunt on every node it went through at the same cost as
+before, so the converter benches set `rshunt=1e12`.
