@@ -155,3 +155,10 @@ to 1.6 µs. At -40 C the leakage is too small to hold the nodes that every switc
 times (bottom plates, boost nodes, sub-DAC outputs). Without xtrtol the run went through at
 twice the cost, and with a 1 TΩ shunt on every node it went through at the same cost as
 before, so the converter benches set `rshunt=1e12`.
+
+Open: time step too small in the stage-1 bench at ss_cold
+---------------------------------------------------------
+
+In the CI run of 2026-12-22, two of the ten ss_cold seeds of the mdac1 bench stopped on a time
+step too small at node vrefp, about 0.57 µs into the run. That bench already shunts every node
+with 1 TΩ. The cause is not found yet, and row residue_gain stays on the pending list.

@@ -86,7 +86,8 @@ before design work started. No limit of the specification was eased.
      - Comparator input devices with W·L of 5 µm² or more (10/0.5 µm), and their gate load
        counted in the op-amp load
      - Rows cmp_offset_stage and cmp_offset_flash (bench cmp_offset, 20 seeds); opamp_ac
-       loaded by the real comparators
+       loads each output with 60 fF a comparator input, below the 80 fF the comparator now
+       carries (on the pending list)
    * - R10
      - At 350-550 time points a period and 15-25 ms a point, one ramp takes 20-30 minutes a
        corner and the rows need about 270 CPU-minutes, past the 120-minute limit on two cores
