@@ -6,20 +6,6 @@
 vinp_src inp_src 0 sin(0.5 0.2832 9.53125meg 0 0 0)
 vinn_src inn_src 0 sin(0.5 -0.2832 9.53125meg 0 0 0)
 
-* SIMULATOR TOLERANCE
-* The codes need the residues to about 1 mV, far above the default tolerance, and a tighter one
-* makes a run of the whole converter at least 1.6 times as long.
-.option reltol=1e-3
-
-* The bridges of the logic make the simulator cut trtol to 1 for the whole circuit, which
-* nearly doubles the time points. The logic's edges are break points anyway.
-.option xtrtol=7
-
-* At ss_cold the leakage is too small to hold the nodes that every switch leaves open, and with
-* trtol at 7 the run stopped on a time step too small. 1 Tohm a node holds them and moves a
-* held charge by less than 1e-6 in a half period.
-.option rshunt=1e12
-
 * CLOCK AND POWER-DOWN
 vclk_src clk_src 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
 * The run starts from the power-down operating point, where the CMFB charges are held at their

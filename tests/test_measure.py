@@ -12,6 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import adc_measure as measure  # noqa: E402
+import cmp_offset  # noqa: E402
 
 VDD = 1.2
 PERIOD = 50e-9
@@ -295,9 +296,6 @@ def test_phase_margin_script_fails_with_no_sweep(tmp_path):
 
 
 # COMPARATOR THRESHOLD SEARCH
-
-import cmp_offset
-
 
 def search_log(stage_bracket, flash_bracket, steps=cmp_offset.STEPS, swing=1.2):
     lines = [f"cmp_end low 0.0 {-swing} 0.15 {-swing}", f"cmp_end high 0.3 {swing} 0.45 {swing}"]
