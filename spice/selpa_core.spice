@@ -10,7 +10,7 @@
 
 * PHASES, BIAS, THRESHOLDS
 xclk clk pd phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb stb1 stb2 vddd vssd selpa_clkgen
-xbias ibias pd vbn vbp vbcm vcmx vdda vssa selpa_bias
+xbias ibias pd vcm vbn vbp vbcm vcmx vdda vssa selpa_bias
 xladder vrefp vrefn r650 r575 r500 r425 r350 pd vdda vssa selpa_ladder
 
 * REFERENCE DECOUPLING

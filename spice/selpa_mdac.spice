@@ -24,7 +24,8 @@ XCs3n sumn bsn cap_cmim w=4.03u l=4.03u
 XCs4n sumn bsn cap_cmim w=4.03u l=4.03u
 
 * FEEDBACK CAPACITORS
-* The units are 3.6 % shorter in one dimension, because beta is lower here than in stage 1.
+* The units are 0.6 % shorter in one dimension and 0.6 % smaller, for the static loss at the
+* lower beta of these stages.
 XCf1p sump bfp cap_cmim w=4.03u l=4.005u
 XCf2p sump bfp cap_cmim w=4.03u l=4.005u
 XCf3p sump bfp cap_cmim w=4.03u l=4.005u
@@ -40,6 +41,12 @@ XMtpp sump phiseb vcmx vcmx sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68
 XMtnn sumn phise vcmx vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtnp sumn phiseb vcmx vcmx sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
+* POWER-DOWN HOLD
+* The summing nodes wait at vcmx, which is held at vcm in power-down, so the first sample phases
+* after the release do not drag vcmx down from 0 V.
+XMhsp sump pd vcmx vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhsn sumn pd vcmx vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * FEEDBACK SWITCHES
 xbop outp bfp phia phiab vdd vss selpa_bootsw
 xbon outn bfn phia phiab vdd vss selpa_bootsw
@@ -52,7 +59,7 @@ XMrsp outp phisb outn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u 
 xdac h l phia bsp bsn vrefp vcm vrefn vdd vss selpa_subdac
 
 * OP-AMP AND CMFB
-xota sumn sump outp outn vcmfb vbn vbp vbcm pd vdd vss selpa_ota
+xota sumn sump outp outn vcmfb vbn vbp phise phiseb pd vdd vss selpa_ota
 xcmfb outp outn vcm vbcm vcmfb phis phia pd vdd vss selpa_sccmfb
 
 * WIRE ESTIMATES
@@ -60,5 +67,7 @@ Cwsump sump vss 3f
 Cwsumn sumn vss 3f
 Cwoutp outp vss 10f
 Cwoutn outn vss 10f
+Cwbfp bfp vss 5f
+Cwbfn bfn vss 5f
 
 .ends selpa_mdac

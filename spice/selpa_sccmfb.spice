@@ -11,7 +11,6 @@ XMi3p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * CONTINUOUS SENSE CAPACITORS
 XCcp outp vcmfb cap_cmim w=8.1u l=8.1u ; 100 fF
 XCcn outn vcmfb cap_cmim w=8.1u l=8.1u
-Cwcmfb vcmfb vss 5f
 
 * REFRESH CAPACITORS
 XCsp ap bp cap_cmim w=5.8u l=5.8u ; 50 fF, Cs/Cc 0.5
