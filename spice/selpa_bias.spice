@@ -30,18 +30,18 @@ XMcxh vcmx pd vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 XCvcmx vcmx vss cap_cmim w=20u l=20u ; 0.6 pF for the top-plate switches
 
 * NOMINAL CMFB LEVEL
-* vbcm is the sink gate voltage of an op-amp whose output sits at vcm: a 1/16 replica of one
+* vbcm is the sink gate voltage of an op-amp whose output sits at vcm: a 1/4 replica of one
 * output branch, with its header and drain switch, driven from a copy of the first-stage CM reference.
 * The SC-CMFB then holds each output CM at vcm plus the error of this copy. A diode-connected
 * sink sat 0.1 V below vcm and put vbcm 7 to 34 mV high, so an amplifier holds the replica
 * output at vcm instead.
 XMhr1 rtop1 pd vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; first-stage header density
-XMnr1 vr1 vbn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA
-XMpr1 vr1 vr1 rtop1 vdd sg13_lv_pmos w=2.4u l=0.5u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; as the op-amp's vref1 diode
-XMhr2 rtop2 pd vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; second-stage header density
-XMdr rx vr1 rtop2 vdd sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; one finger of a driver
-XMcr rx pdb rsk vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; drain switch density
-XMsr rsk vbcm vss vss sg13_lv_nmos w=2.2u l=0.5u as=0.748p ad=0.748p ps=5.08u pd=5.08u ; 1/14.5 of a sink, trimmed for the first-stage CM error at tt
+XMnr1 vr1 vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA
+XMpr1 vr1 vr1 rtop1 vdd sg13_lv_pmos w=7.2u l=1.5u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u ; as the op-amp's vref1 diode
+XMhr2 rtop2 pd vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; second-stage header density
+XMdr rx vr1 rtop2 vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; four fingers of a driver, 12 um2 for matching
+XMcr rx pdb rsk vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; drain switch density
+XMsr rsk vbcm vss vss sg13_lv_nmos w=7.8u l=0.5u ng=2 as=2.652p ad=1.482p ps=16.96u pd=8.56u ; 1/4.1 of a sink, trimmed for the first-stage CM error at tt
 
 * REPLICA AMPLIFIER
 * The resistor carries no current once rx sits at vcm. It keeps the replica output a low
@@ -54,14 +54,14 @@ XMe3 ed1 ed1 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMe4 vbcm ed1 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * POWER-DOWN HOLD LEVEL
-* The replica is off in power-down, where a 0.3 uA copy near the sink density keeps vbcm within a
-* few millivolts, so the CMFB capacitors hold nearly their active charge across a sleep. It is
-* switched out while the replica runs, where its diode would load the amplifier.
+* The replica is off in power-down, where a 0.375 uA copy near the sink density keeps vbcm
+* within 16 mV of its active level, so the CMFB capacitors hold nearly their active charge across
+* a sleep. It is switched out while the replica runs, where its diode would load the amplifier.
 XMna na vbn nas vss sg13_lv_nmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.125 uA
 XMnas nas pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpa na na vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpb vbcm na vdd vdd sg13_lv_pmos w=1.25u l=1u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; 2.5 times XMpa
-XMsa vbcm vbcm sas vss sg13_lv_nmos w=0.15u l=1.56u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; sink density at 0.3 uA, 0.45 uA in all
+XMpb vbcm na vdd vdd sg13_lv_pmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; three times XMpa
+XMsa vbcm vbcm sas vss sg13_lv_nmos w=0.15u l=1.56u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; sink density at 0.375 uA, 0.5 uA in all
 XMsas sas pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCvbcm vbcm vss cap_cmim w=36u l=36u ; 2 pF, the dominant pole of the replica loop and a store for the CMFB refresh charge
 

@@ -64,14 +64,4 @@ xdac h l phia bsp bsn vrefp vcm vrefn vdd vss selpa_subdac
 xota sumn sump outp outn vcmfb vbn vbp phise phiseb pd vdd vss selpa_ota
 xcmfb outp outn vcm vbcm vcmfb phis phia pd vdd vss selpa_sccmfb
 
-* WIRE ESTIMATES
-Cwsump sump vss 5f
-Cwsumn sumn vss 5f
-Cwoutp outp vss 10f
-Cwoutn outn vss 10f
-Cwbsp bsp vss 5f
-Cwbsn bsn vss 5f
-Cwbfp bfp vss 5f
-Cwbfn bfn vss 5f
-
 .ends selpa_mdac1

@@ -38,13 +38,17 @@ XMpcp vcp vcp top vdd sg13_lv_pmos w=1u l=1.4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * FIRST-STAGE COMMON MODE
 * Gate-only sense, so the first-stage outputs see no resistive load. The out1 CM is held at the
 * gate voltage of a 1/40 copy of a second-stage driver, so the drivers carry 40 times its current.
-XMnref vref1 vbn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA
-XMpref vref1 vref1 top vdd sg13_lv_pmos w=2.4u l=0.5u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 1/40 of a second-stage driver
-XMst stail vbn vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 10 uA, long so that its current holds over the corners
-XMsp senx out1p stail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMsn senx out1n stail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMsr1 vc1 vref1 stail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMsr2 vc1 vref1 stail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMnref vref1 vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA, 8 um2 because its error moves the output CM
+XMpref vref1 vref1 top vdd sg13_lv_pmos w=7.2u l=1.5u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u ; the drivers' W/L over 40, long for matching, copied in the bias
+* Two pairs, each with its own tail, so that a large out1 difference while the outputs slew
+* moves no current between senx and vc1. With one shared tail it pulled out1 25 mV low at ss_cold
+* and lifted the output CM by 40 mV.
+XMsta stailp vbn vss vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 5 uA, long so that its current holds over the corners
+XMstb stailn vbn vss vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMsp senx out1p stailp vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMsr1 vc1 vref1 stailp vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMsn senx out1n stailn vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMsr2 vc1 vref1 stailn vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMdx dx senx top vdd sg13_lv_pmos w=2.1u l=0.5u as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMdxc senx vcp dx vdd sg13_lv_pmos w=4.2u l=0.5u as=1.428p ad=1.428p ps=9.08u pd=9.08u
 XMdy dy vc1 top vdd sg13_lv_pmos w=2.1u l=0.5u as=0.714p ad=0.714p ps=4.88u pd=4.88u ; 1/8.5 of a load, so the sense pair balances at the loads' current
