@@ -163,25 +163,33 @@ def coherent_sndr(samples, cycles):
 
 
 def phase_margin(frequency, gain):
-    """(phase margin in degrees, unity-gain frequency) of a return ratio that is positive at low frequency."""
+    """(phase margin in degrees, unity-gain frequency) of a return ratio that is positive at low frequency.
+
+    Where the gain falls through 1 more than once, the crossing with the least margin is taken.
+    The phase may start anywhere within 90 degrees of zero. A weak common-mode loop can still be
+    rising at the lowest frequency and start with a lead (49 degrees at 1 kHz was seen at ff,
+    1.08 V, 85 C), while an inverted loop starts near 180 degrees."""
     frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
-    if len(frequency) < 4 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("the sweep needs rising frequencies")
+    if len(frequency) < 4 or len(gain) != len(frequency) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the sweep needs rising frequencies, one gain each")
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("a loop gain is not finite")
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) > 45:
+    if abs(phase[0]) >= 90:
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees, so it is not a return ratio")
     if magnitude[0] <= 1:
         raise MeasureError("the loop gain is below 1 at the lowest frequency")
-    below = np.nonzero(magnitude <= 1)[0]
-    if not len(below):
-        raise MeasureError("the loop gain never falls to 1 in the sweep")
-    after = below[0]
-    before = after - 1
-    share = math.log(magnitude[before]) / (math.log(magnitude[before]) - math.log(magnitude[after]))
-    log_unity = math.log(frequency[before]) + share * (math.log(frequency[after]) - math.log(frequency[before]))
-    unity_phase = phase[before] + share * (phase[after] - phase[before])
-    return 180 + unity_phase, math.exp(log_unity)
+    if magnitude[-1] >= 1:
+        raise MeasureError("the loop gain does not end below 1 in the sweep")
+    crossings = []
+    for before in np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]:
+        after = before + 1
+        share = math.log(magnitude[before]) / (math.log(magnitude[before]) - math.log(magnitude[after]))
+        log_unity = math.log(frequency[before]) + share * (math.log(frequency[after]) - math.log(frequency[before]))
+        unity_phase = phase[before] + share * (phase[after] - phase[before])
+        crossings.append((180 + unity_phase, math.exp(log_unity)))
+    return min(crossings)
 
 
 def read_loop(path):

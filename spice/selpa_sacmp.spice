@@ -1,57 +1,55 @@
 .subckt selpa_sacmp inp inn refp refn clk q qb vdd vss
 
+* CLOCKED TAIL
+XMtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * INPUT QUAD
-* The quad drains are precharged to vdd and discharged by the quad while clk is high, so the
-* latch sees the input difference integrated over about 0.5 ns, not the clock-switch mismatch.
-XMinp fl inp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
-XMrefn fl refn tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
-XMinn fr inn tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
-XMrefp fr refp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
+* Each device has 2 kohm in its source. The pairs then compare nearly linear currents, so a signal
+* CM 20 mV away from the threshold CM moves the outer threshold by about 14 mV at tt instead of 35,
+* and the kick's CM dip turns into less offset. At ss_cold the 350 mV gates hardly conduct and the
+* resistors help little there.
+XMinp dl inp sinp vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; W*L 5 um2 for 6 mV sigma at the outer thresholds
+XMrefn dl refn srefn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMinn dr inn sinn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMrefp dr refp srefp vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XRinp sinp tail vss rppd w=1u l=7.6u b=0
+XRrefn srefn tail vss rppd w=1u l=7.6u b=0
+XRinn sinn tail vss rppd w=1u l=7.6u b=0
+XRrefp srefp tail vss rppd w=1u l=7.6u b=0
 
-* TAIL SWITCH
-* Kept weak on purpose. The tail then settles near 0.2 V instead of vss, the quad runs close to
-* weak inversion with more gain, and the tail swing that kicks the inputs stays near 0.3 V.
-XMtail tail clk vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cwtail tail vss 3f
+* CROSS-COUPLED PAIRS
+XMnl xl xr dl vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; W*L 2 um2, at 2/0.25 um their mismatch added 4 mV sigma
+XMnr xr xl dr vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpl xl xr vdd vdd sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpr xr xl vdd vdd sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* INPUT KICK COMPENSATION
-* When the tail falls, the forming channels pull inp and inn down in common mode. The ladder taps
-* do not move, and the high input has the larger gm, so that common-mode kick alone shifted the
-* threshold by 40 to 80 mV behind the 1 kohm op-amp output. These channels vanish as clk rises
-* and return a charge that also grows with the input level. Sized at tt for both threshold levels.
-XMkp clk inp clk vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u
-XMkn clk inn clk vss sg13_lv_nmos w=2.8u l=0.5u as=0.952p ad=0.952p ps=6.28u pd=6.28u
+* PRECHARGE
+XMcdl dl clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcdr dr clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcxl xl clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcxr xr clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* INTEGRATOR PRECHARGE
-XMpfl fl clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpfr fr clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cwfl fl vss 3f
-Cwfr fr vss 3f
+* KICK COMPENSATION
+* The tail floats near 0.6 V in reset and falls to vss at the strobe, so the quad's channels form
+* and draw charge from the gates, more from the higher one. Behind the op-amp that shrank the
+* signal difference by 15 mV at the stage threshold and 50 mV at the outer flash threshold.
+* These channels vanish as clk rises and return a charge that also grows with the gate level.
+* Sized in cmp_offset at tt, ss_cold and ff_hot, and on the threshold gates too, because the
+* ladder taps took the same kick.
+XMkp clk inp clk vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMkn clk inn clk vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMkrp clk refp clk vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMkrn clk refn clk vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* CLOCK INVERTER
-XMckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Cwclk clk vss 4f
-Cwclkb clkb vss 2f
-
-* LATCH
-* Mhl and Mhr hold both outputs at vss until the integrator nodes fall below their threshold.
-* The side with the larger input current is released first and goes high.
-XMhl ol fl vss vss sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMhr or fr vss vss sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMnl ol or vss vss sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnr or ol vss vss sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpl ol or lt vdd sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMpr or ol lt vdd sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMlt lt clkb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Cwol ol vss 2f
-Cwor or vss 2f
-
-* SET AND RESET INVERTERS
-XMsin setb ol vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsip setb ol vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrin resetb or vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrip resetb or vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* BUFFERS
+XMb1ln yl xl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb1lp yl xl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb1rn yr xr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb1rp yr xr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb2ln setb yl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb2lp setb yl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb2rn resetb yr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb2rp resetb yr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NAND SR LATCH
 * One feedback PMOS is wider, so the latch has a preferred state with the clock stopped. A

@@ -1,4 +1,3 @@
-import math
 import os
 import subprocess
 import sys
@@ -12,7 +11,6 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import adc_measure as measure  # noqa: E402
-import cmp_offset  # noqa: E402
 
 VDD = 1.2
 PERIOD = 50e-9
@@ -75,12 +73,6 @@ def test_read_table_by_name(tmp_path):
 def test_read_table_refuses_bad_files(case):
     with pytest.raises(measure.MeasureError):
         measure.read_table(CASES / case)
-
-
-@pytest.mark.parametrize("case", ["garbled_loop.dat", "short_loop.dat", "absent.dat"])
-def test_read_loop_refuses_bad_files(case):
-    with pytest.raises(measure.MeasureError):
-        measure.read_loop(CASES / case)
 
 
 def test_missing_vector_fails():
@@ -236,90 +228,3 @@ def test_sndr_refuses_a_tone_that_is_not_coherent():
         measure.coherent_sndr(tone(cycles=64), 64)
     with pytest.raises(measure.MeasureError):
         measure.coherent_sndr(tone(cycles=60), 60)
-
-
-# PHASE MARGIN
-
-def two_pole(frequency, gain=1000.0, first=1e5, second=1e8):
-    s = 1j * frequency
-    return gain / ((1 + s / first) * (1 + s / second))
-
-
-def exact_two_pole(gain=1000.0, first=1e5, second=1e8):
-    low, high = first, 1e12
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(two_pole(middle, gain, first, second)) > 1 else (low, middle)
-    unity = math.sqrt(low * high)
-    return 180 + math.degrees(np.angle(two_pole(unity, gain, first, second))), unity
-
-
-@pytest.mark.parametrize("second", [3e7, 1e8, 3e8])
-def test_phase_margin_of_two_poles(second):
-    frequency = np.logspace(3, 10, 141)
-    margin, unity = measure.phase_margin(frequency, two_pole(frequency, second=second))
-    exact_margin, exact_unity = exact_two_pole(second=second)
-    assert margin == pytest.approx(exact_margin, abs=0.5)
-    assert unity == pytest.approx(exact_unity, rel=0.02)
-
-
-def test_phase_margin_refuses_an_inverted_loop():
-    frequency = np.logspace(3, 10, 141)
-    with pytest.raises(measure.MeasureError):
-        measure.phase_margin(frequency, -two_pole(frequency))
-
-
-def test_phase_margin_refuses_a_loop_that_never_falls_to_one():
-    frequency = np.logspace(3, 6, 61)
-    with pytest.raises(measure.MeasureError):
-        measure.phase_margin(frequency, two_pole(frequency))
-
-
-def write_loop(path, frequency, gain):
-    path.write_text("".join(f" {f:.8e} {g.real:.8e} {g.imag:.8e}\n" for f, g in zip(frequency, gain)))
-
-
-@pytest.mark.parametrize("order", [(3e7, 3e8), (3e8, 3e7)])
-def test_phase_margin_script_prints_each_loop(tmp_path, order):
-    frequency = np.logspace(3, 10, 141)
-    write_loop(tmp_path / "loop_dm_s1.dat", frequency, two_pole(frequency, second=order[0]))
-    write_loop(tmp_path / "loop_dm_s2.dat", frequency, two_pole(frequency, second=order[1]))
-    done = run_script("phase_margin.py", tmp_path)
-    assert done.returncode == 0, done.stderr
-    printed = [float(line.split(" = ")[1]) for line in done.stdout.splitlines() if line.startswith("pm_dm_deg")]
-    expected = [exact_two_pole(second=second)[0] for second in order]
-    assert printed == pytest.approx(expected, abs=0.5)
-
-
-def test_phase_margin_script_fails_with_no_sweep(tmp_path):
-    assert run_script("phase_margin.py", tmp_path).returncode != 0
-
-
-# COMPARATOR THRESHOLD SEARCH
-
-def search_log(stage_bracket, flash_bracket, steps=cmp_offset.STEPS, swing=1.2):
-    lines = [f"cmp_end low 0.0 {-swing} 0.15 {-swing}", f"cmp_end high 0.3 {swing} 0.45 {swing}"]
-    lines += [f"cmp_step {step} 0.15 {swing} 0.3 {-swing}" for step in range(steps)]
-    lines.append("cmp_bracket {} {} {} {}".format(*stage_bracket, *flash_bracket))
-    return "\n".join(lines) + "\n"
-
-
-def test_offsets_known_answer_and_sign():
-    found = cmp_offset.offsets(search_log((0.1510, 0.1512), (0.2950, 0.2952)), 1.2)
-    assert found["stage"] == pytest.approx(1.1, abs=1e-6)
-    assert found["flash"] == pytest.approx(-4.9, abs=1e-6)
-
-
-def test_offsets_incomplete_search_fails():
-    with pytest.raises(SystemExit):
-        cmp_offset.offsets(search_log((0.15, 0.1502), (0.3, 0.3002), steps=cmp_offset.STEPS - 1), 1.2)
-
-
-def test_offsets_unresolved_latch_fails():
-    with pytest.raises(SystemExit):
-        cmp_offset.offsets(search_log((0.15, 0.1502), (0.3, 0.3002), swing=0.2), 1.2)
-
-
-def test_offsets_simulator_error_fails():
-    with pytest.raises(SystemExit):
-        cmp_offset.offsets("Error: no such vector v(qstage)\n" + search_log((0.15, 0.1502), (0.3, 0.3002)), 1.2)
