@@ -3,7 +3,7 @@ BUILD := build/rtl
 RTL := rtl/selpa_dig.sv
 COSIM := $(BUILD)/selpa_dig_cosim.vvp
 
-.PHONY: all rtl test ramp signoff clean
+.PHONY: all rtl test ramp signoff layout clean
 
 all: rtl
 
@@ -33,6 +33,11 @@ ramp: rtl
 
 signoff: rtl
 	signoff run signoff/selpa.toml
+
+# LAYOUT
+# Stage 1 from the kit's PCells, into build/layout. KLayout's Python module must be importable.
+layout:
+	$${PYTHON_EXE:-python3} layout/stage1.py
 
 clean:
 	rm -rf build

@@ -11,6 +11,10 @@
 * nearly doubles the time points. The logic's edges are break points anyway.
 .option xtrtol=7
 
+* The trapezoidal rule took 27 % less time than gear on the power bench at tt with the same
+* power to 0.1 %. The codes need no more, while the stage-1 bench keeps gear for its 0.01 %.
+.option method=trap
+
 * At ss_cold the leakage is too small to hold the nodes that every switch leaves open, and with
 * trtol at 7 the run stopped on a time step too small. 1 Tohm a node holds them and moves a
 * held charge by less than 1e-6 in a half period.

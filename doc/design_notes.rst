@@ -1,13 +1,17 @@
 Design notes
 ============
 
-Failures met while the first-cut circuits were brought up, each with its cause and the fix.
+Failures met while the circuits were brought up, each with its cause and the fix. The first part
+covers the first cut at the typical corner, the second the corners, mismatch and the drawn stage 1.
 Figures are from schematic simulations at the typical corner unless a note says otherwise.
+
+First cut
+=========
 
 Comparator kept its last decision past the threshold
 ----------------------------------------------------
 
-The first sacmp drove the NAND SR latch straight from its regenerative nodes. The latch's gate
+The first sacmp (a double-tail latch, since replaced by a StrongARM latch) drove the NAND SR latch straight from its regenerative nodes. The latch's gate
 load on each node depended on the state it held, so the latch pair was unbalanced by the
 previous decision, and the comparator repeated its last decision for inputs up to about 30 mV
 past the threshold. Two inverters now buffer each regenerative node, so that both nodes see
@@ -69,8 +73,9 @@ Power-down of the second stage dumped charge on the held vcmfb
 The first op-amp cut its second stage by isolating the PMOS load gates from vcmfb and pulling
 them to vdda. At wake-up the gates, about 0.4 pF at vdda, shared their charge with the 0.1 pF held
 vcmfb, which jumped by about 0.37 V, and the CMFB needed more than 20 cycles to recover. This
-would have made valid rise before the codes settle. The second stage is now cut by PMOS source
-headers, and its gates stay on vcmfb, which keeps its held charge across the sleep.
+would have made valid rise before the codes settle. The second stage was then cut by PMOS source
+headers, with its gates on vcmfb, which keeps its held charge across the sleep. The present op-amp
+keeps that rule with its sinks on vcmfb (see "Sink sources floated in power-down" below).
 
 Bias mirror left on in power-down
 ---------------------------------
@@ -127,9 +132,9 @@ With the first op-amp, two equal samples gave results 4.5 mV apart depending on 
 residue, about 1 % of gain. The output reset at the start of each sample phase kicks the
 first-stage outputs by up to 0.2 V through the Miller capacitors, those nodes keep the kick
 through the phase, and the input devices' gate-drain capacitance carried it into the sampled
-charge. The input pair now has regulated cascodes, which halved the effect (settling error
--0.80 % to -0.46 % at tt). A switch that shorts the first-stage outputs in the sample phase would
-remove it, but needs a clock pin on the op-amp, and is not done yet.
+charge. Regulated cascodes on the input pair halved the effect (settling error -0.80 % to
+-0.46 % at tt). A switch that shorts the first-stage outputs in the sample phase removes it; it
+is now in the op-amp (see "Settling tail and first-stage memory" below).
 
 Low op-amp gain
 ---------------
@@ -137,8 +142,9 @@ Low op-amp gain
 The first op-amp reached about 48 dB, because the input pair's output conductance (27 µS at
 L = 1 µm) dominated the first stage. Plain cascodes lost their bias at ff_hot, where the cascode
 was pushed out of saturation, and a longer second-stage device cost phase margin. The input pair
-now has NMOS and PMOS cascodes with a small booster amplifier on each NMOS cascode gate, and the
-loop gain is 73 to 84 dB over the corners.
+got NMOS and PMOS cascodes with a small booster amplifier on each NMOS cascode gate, and the
+loop gain was 73 to 84 dB over the corners. The boosters later gave way to cascode gates that ride
+on the tail (see "Second stage out of saturation at full swing" below).
 
 Simulator time step cut by the logic bridges
 --------------------------------------------
@@ -156,9 +162,12 @@ times (bottom plates, boost nodes, sub-DAC outputs). Without xtrtol the run went
 twice the cost, and with a 1 TΩ shunt on every node it went through at the same cost as
 before, so the converter benches set `rshunt=1e12`.
 
-Open: time step too small in the stage-1 bench at ss_cold
----------------------------------------------------------
+Time step too small in the stage-1 bench at ss_cold
+---------------------------------------------------
 
 In the CI run of 2026-12-22, two of the ten ss_cold seeds of the mdac1 bench stopped on a time
-step too small at node vrefp, about 0.57 µs into the run. That bench already shunts every node
-with 1 TΩ. The cause is not found yet, and row residue_gain stays on the pending list.
+step too small at node vrefp (seed 3 at 0.566 µs, seed 5 at 0.241 µs). Both stops were
+reproduced on that commit. The same seed 3 ran through with the default sparse solver in place
+of KLU at the bench's tolerance of 1e-4, and also with KLU at 1e-3, so the stop is numerical and
+not a fault of the circuit. The bench now runs at 1e-3, which moved the gains by less than 1e-4
+against 1e-4 at tt, and none of 60 seed runs at ss_cold, tt and ff_hot has stopped since.
