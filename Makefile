@@ -3,7 +3,7 @@ BUILD := build/rtl
 RTL := rtl/selpa_dig.sv
 COSIM := $(BUILD)/selpa_dig_cosim.vvp
 
-.PHONY: all rtl test ramp signoff layout clean
+.PHONY: all rtl test ramp signoff layout crossings clean
 
 all: rtl
 
@@ -26,18 +26,41 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # CONVERTER
-ramp: rtl
+ramp: rtl layout
 	signoff sim signoff/selpa.toml ramp --corner tt
 	@echo "codes of samples 0 to 127:"
 	@tr '\n' ' ' < build/signoff/selpa.sim.ramp/spec/ramp/tt/ramp_codes.txt; echo
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/selpa.toml
+	signoff run signoff/stage1.toml
 
-# LAYOUT
-# Stage 1 from the kit's PCells, into build/layout. KLayout's Python module must be importable.
-layout:
-	$${PYTHON_EXE:-python3} layout/stage1.py
+# CROSSINGS
+# The shortest bench of each block, once, at the crossings beyond the three corners: fast and
+# hot at low supply, slow and hot, slow and cold with fast passives, fast at high supply with
+# slow passives. The configuration lives under build/, so CI and the lock check never read it.
+CROSSINGS := ff_lowv_hot ss_hot ss_cold_fastp ff_slowp
+CROSSING_BENCHES := bootsw clkgen opamp_ac mdac1 cmp_offset pd
+
+build/crossings.toml: signoff/selpa.toml | $(BUILD)
+	printf '%s\n' 'include = "signoff/selpa.toml"' 'name = "selpa-crossings"' \
+	  '[[corner]]' 'name = "ff_lowv_hot"' 'process = "ff"' 'vdd = 1.08' 'temp = 85' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	  '[[corner]]' 'name = "ss_hot"' 'process = "ss"' 'vdd = 1.08' 'temp = 85' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
+	  '[[corner]]' 'name = "ss_cold_fastp"' 'process = "ss"' 'vdd = 1.08' 'temp = -40' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	  '[[corner]]' 'name = "ff_slowp"' 'process = "ff"' 'vdd = 1.32' 'temp = 85' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' > $@
+	signoff validate $@
+
+CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)-$(c).log))
+
+# One signoff sim a run, so `make -j N crossings` spreads them over N cores. A run that fails
+# leaves its log and is reported, not hidden.
+crossings: rtl layout build/crossings.toml $(CROSSING_RUNS)
+	grep -h -e "^[a-z_0-9]* [a-z_0-9]*:" -e "^crossings:" $(CROSSING_RUNS)
+
+build/crossings/%.log: build/crossings.toml
+	mkdir -p build/crossings
+	signoff sim build/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 \
+	  --out build/crossings/$* > $@ 2>&1 || echo "crossings: $* failed" >> $@
 
 clean:
 	rm -rf build

@@ -9,6 +9,8 @@ import adc_measure as measure
 
 STAGES = ("s1", "s2")
 CELLS = ("selpa_ota", "selpa_sccmfb", "selpa_bias", "selpa_bootsw", "selpa_subdac", "selpa_sacmp", "selpa_ladder")
+DRAWN = ("selpa_ota", "selpa_sccmfb", "selpa_mdac1")
+SPICE = Path(__file__).resolve().parent.parent / "spice"
 WIRED_NETS = ("sump", "sumn", "outp", "outn")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|t|g|k|m|u|n|p|f)?f?", re.I)
@@ -509,9 +511,33 @@ def simulate(folder, name, text, environment):
     return done.stdout
 
 
+def with_support(text, spice=SPICE):
+    """The netlist text, with the schematics of the undrawn cells it lacks appended from spice/.
+
+    The stage-1 configuration lists only the drawn cells, so the bias, switches, sub-DAC,
+    comparator and ladder around them come from their schematics there. A drawn cell must be in
+    the netlist itself, because its extracted view is the one under test."""
+    present = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    absent = [cell for cell in DRAWN if cell not in present]
+    if absent:
+        raise measure.MeasureError(f"the netlist lacks the drawn cell {', '.join(absent)}")
+    support = [cell for cell in CELLS if cell not in present]
+    for cell in support:
+        path = spice / f"{cell}.spice"
+        if not path.is_file():
+            raise measure.MeasureError(f"{path}: no such file")
+        text += "\n" + path.read_text()
+    return text, support
+
+
 def run(folder, header, netlist):
-    wires, whole = stage1_wiring(Path(netlist).read_text())
+    text, support = with_support(Path(netlist).read_text())
+    wires, whole = stage1_wiring(text)
     folder.mkdir(parents=True, exist_ok=True)
+    if support:
+        print(f"schematics from spice/: {', '.join(support)}")
+        netlist = folder / "cells_with_support.spice"
+        netlist.write_text(text)
     for stale in folder.glob("loop_*.dat"):
         stale.unlink()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -521,7 +547,7 @@ def run(folder, header, netlist):
 
     body = COMMON.format(header=header, netlist=netlist, options=TRANSIENT_OPTIONS, phases=PHASES_SWITCHING,
                          networks=networks(wires))
-    saved = bench_nets(body, Path(netlist).read_text(), CELLS)
+    saved = bench_nets(body, text, CELLS)
     simulate(folder, "opamp_ac_tran", transient_deck(header, netlist, wires, saved), environment)
     state = end_state(folder / "transient_end.dat")
     missing = [net for net in saved if net not in state]

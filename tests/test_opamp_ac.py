@@ -245,3 +245,29 @@ def test_command_fails_without_its_inputs(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "opamp_ac.py")], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+# SUPPORT CELLS
+
+def drawn_only():
+    return "".join(f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n" for cell in opamp_ac.DRAWN)
+
+
+def test_support_cells_come_from_their_schematics(tmp_path):
+    for cell in opamp_ac.CELLS:
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} x\n.ends {cell}\n")
+    text, support = opamp_ac.with_support(drawn_only() + ".subckt selpa_bias x\n.ends selpa_bias\n", tmp_path)
+    assert "selpa_bias" not in support and "selpa_ota" not in support
+    assert set(support) == set(opamp_ac.CELLS) - {"selpa_bias", "selpa_ota", "selpa_sccmfb"}
+    assert text.count(".subckt selpa_ladder") == 1 and text.count(".subckt selpa_bias") == 1
+
+
+def test_a_drawn_cell_is_never_taken_from_its_schematic(tmp_path):
+    text = drawn_only().replace(".subckt selpa_ota", ".subckt selpa_other")
+    with pytest.raises(measure.MeasureError, match="selpa_ota"):
+        opamp_ac.with_support(text, tmp_path)
+
+
+def test_a_missing_support_schematic_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        opamp_ac.with_support(drawn_only(), tmp_path)
