@@ -3,9 +3,9 @@
 .include ../spice/selpa_top.spice
 
 * SIMULATOR TOLERANCE
-* The codes need the residues to about 1 mV, far above the default tolerance, and a tighter one
-* makes a run of the whole converter at least 1.6 times as long.
-.option reltol=1e-3
+* The codes need the residues to about 1 mV, far above the default tolerance. A wake-up run at
+* ff_hot gave the same codes and times at 2e-3 as at 1e-3 with a quarter fewer time points.
+.option reltol=2e-3
 
 * The bridges of the logic make the simulator cut trtol to 1 for the whole circuit, which
 * nearly doubles the time points. The logic's edges are break points anyway.

@@ -86,8 +86,7 @@ before design work started. No limit of the specification was eased.
      - Comparator input devices with W·L of 5 µm² or more (10/0.5 µm), and their gate load
        counted in the op-amp load
      - Rows cmp_offset_stage and cmp_offset_flash (bench cmp_offset, 20 seeds); opamp_ac
-       loads each output with 60 fF a comparator input, below the 80 fF the comparator now
-       carries (on the pending list)
+       loads each output with the real comparators of the next stage (R17)
    * - R10
      - At 350-550 time points a period and 15-25 ms a point, one ramp takes 20-30 minutes a
        corner and the rows need about 270 CPU-minutes, past the 120-minute limit on two cores
@@ -95,3 +94,133 @@ before design work started. No limit of the specification was eased.
      - 150 CPU-minutes in all, the ramp within 20 minutes a corner, the comparator search by
        alterparam in one run a seed, the wake-up run 2.5 µs long
      - The run time of every bench from CI's log, listed in the README
+
+Review of the first circuits
+----------------------------
+
+The first whole converter was reviewed after it landed, and stage 1 with stage 2 was simulated at
+tt, ss_cold and ff_hot. The plan was then revised once more and reviewed again (R22 to R27). Each
+finding below came with its failing case. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The SC-CMFB referred to a vbcm that was no copy of the vcmfb the op-amp needs, so the
+       output CM was about 0.55 V at tt, 0.40 to 0.47 V at ss_cold and up to 0.58 V at ff_hot
+     - Blocks residue_gain (ss_cold) and ramp_codes through R12 and R14
+     - vbcm from a quarter-size replica of one output branch, held at vcm by a small amplifier;
+       the first-stage CM detector on two tails with a long sense tail. Static error -4 to
+       +5 mV over the corners; the residue-dependent part at full swing is still open
+     - mdac1 prints out_cm_high_mv and out_cm_low_mv, the extremes of stages 1 and 2 at the
+       end of each amplify phase, at every corner and seed
+   * - R12
+     - At ss_cold a residue of -0.4 V put one output at 0.2 V with the second-stage NMOS in
+       triode, and stage 2 gave a gain of 1.88
+     - Blocks residue_gain and ramp_codes at ss_cold
+     - PMOS drivers of 96/0.5 µm (0.15 V saturation at 200 µA, ss_cold) and NMOS sinks of
+       32/0.5 µm (0.13 V), so that the first-stage outputs sit at vdd less a driver's gate
+       voltage, where the cascoded input stage has headroom. DC gain 70 to 76 dB over ±0.6 V at
+       the three corners
+     - mdac1 with residues to ±0.6 V, gain_mdac of stages 2 to 4 (2.005 to 2.009)
+   * - R13
+     - The forced inputs of mdac1 gave residues of at most ±0.41 V
+     - Hides residue_gain failures
+     - Inputs of -0.6, 0, -0.3, +0.3, 0 and +0.6 V with decisions -1, -1, 0, 0, +1, +1, whose
+       residues reach ±0.6 V in each region; the stage-2 decisions keep its residues at ±0.6 V
+       too
+     - mdac1, gain of each region as the slope between its extreme points
+   * - R14
+     - Flash thresholds moved with the CM, and cmp_offset drove the comparators from an ideal
+       0.5 V behind 1 kΩ. The CI ramp read 7, 1 and 20 samples one code high
+     - Blocks ramp_codes at ff_hot; understates cmp_offset
+     - cmp_offset drives the comparators from the product's op-amp in its amplify-phase
+       loop; the StrongARM latch has source resistors that cut its CM sensitivity
+     - cmp_offset (20 seeds at tt); ramp at every corner
+   * - R15
+     - The stage-1 residue was 0.46 to 0.61 % short at the end of the window, and the Cf trim
+       hid it at tt
+     - Blocks residue_gain at ss_cold and under mismatch
+     - The first-stage reset (R22), no booster, Cf trimmed for the static error alone (0.35 %
+       in stage 1, 0.6 % in stages 2 to 4)
+     - mdac1 settle_err_pct at every corner and seed
+   * - R16
+     - The comparator was a double-tail latch, not a StrongARM latch
+     - The specification's block list
+     - StrongARM latch with a clocked tail, the input quad precharged to vdd, stacked
+       cross-coupled NMOS, cross-coupled PMOS, buffers into the NAND SR latch, kick
+       compensation on the four gates
+     - cmp_offset (20 seeds); ramp
+   * - R17
+     - pm_dm was 56.7° at ff_hot with a stand-in network (its own gates, 120 fF for two
+       comparators)
+     - Blocks pm_dm once extracted
+     - opamp_ac built from the product's cells; 67° or more at every corner on the extracted
+       stage 1
+     - opamp_ac in both configurations
+   * - R18
+     - Two of ten ss_cold seeds of mdac1 stopped on a time step too small at vrefp
+     - Blocks residue_gain
+     - A numerical stop of the KLU solver at a tolerance of 1e-4 (see the design notes); the
+       bench runs at 1e-3, checked against 1e-4
+     - residue_gain, 10 seeds at every corner
+   * - R19
+     - At ff_hot XMgpk of the bootstrapped switch saw 1.65 V
+     - Reliability
+     - The boost capacitor's bottom plate is tied to the input as phi rises, and the main device
+       sits in an isolated p-well. The largest voltage across two terminals is 28 to 46 mV above
+       vdd during the phase edges, where the phase lines overshoot the rails; it stays on the
+       pending list
+     - Bench bootsw prints stress_v at every corner and at the crossings
+   * - R20
+     - The first CI run took 200 CPU-minutes
+     - Blocks landing on a two-core machine
+     - Budget rebuilt from measured times (R25)
+     - Run times from CI's log in the README
+   * - R21
+     - The output CM sat near 0.13 V for about 100 ns after the release, because the summing
+       nodes fell to 0 V in power-down and dragged vcmx down
+     - Margin of wake_settle
+     - The summing nodes wait at vcmx and vcmx waits at vcm in power-down
+     - wakeup settle_us at every corner (0.18 µs)
+   * - R22
+     - The first-stage outputs were held by no loop in the sample phase and kept the kick of
+       the output reset
+     - Blocks residue_gain at ss_cold and under mismatch
+     - The op-amp shorts its first-stage outputs in the sample phase and opens them with the
+       early phase
+     - mdac1 settle_err_pct, 10 seeds at every corner
+   * - R23
+     - mdac1's LVS reference needed selpa_bootsw, which carried ideal wire capacitors
+     - Blocks the stage-1 layout and every extracted row
+     - The drawn schematics hold no ideal element; mdac1's schematic key names its own file
+       with those of selpa_bootsw and selpa_subdac
+     - stage1.toml LVS on the three drawn cells
+   * - R24
+     - The extracted op-amp sat in a schematic network without mdac1's wiring and reset switch
+     - pm_dm judged on a figure that is not the extracted stage
+     - opamp_ac lists selpa_mdac1 and adds the extracted capacitance of its summing and output
+       nets beyond the placed cells
+     - opamp_ac in both configurations (ota_pm_dm and cmfb_pm_cm in stage1.toml)
+   * - R25
+     - Today's runs summed to 189 CPU-minutes before extraction, the model and the faults
+     - Blocks landing on a two-core machine
+     - 180 CPU-minutes in all; faults aimed at opamp_ac and at DRC
+     - Run times from CI's log in the README
+   * - R26
+     - Three flash comparators kick o4p and o4n together, and no row judges the mean shift
+     - Margin of ramp_codes
+     - Checked and partly closed: cmp_offset drives every comparator of the node under test, and
+       the ramp judges the mean shift at every corner
+     - ramp at every corner
+   * - R27
+     - At ss, 1.08 V, 85 C the stage-1 gain was 1.9795 and the settling error -1.17 %
+     - Blocks residue_gain at a corner the specification allows
+     - Kept as the corner ss_hot of the stage-1 rows; the settling repair holds there
+     - stage1.toml, all rows at ss_hot on the extracted stage 1
