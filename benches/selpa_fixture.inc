@@ -4,7 +4,9 @@
 
 * SIMULATOR TOLERANCE
 * The codes need the residues to about 1 mV, far above the default tolerance. A wake-up run at
-* ff_hot gave the same codes and times at 2e-3 as at 1e-3 with a quarter fewer time points.
+* ff_hot gave the same codes and times at 2e-3 as at 1e-3 with a quarter fewer time points. On
+* the ramp at ss_cold, 8 of 128 samples that lie within about a millivolt of a transition read
+* the neighbouring code at one tolerance or the other, and neither run misses a code.
 .option reltol=2e-3
 
 * The bridges of the logic make the simulator cut trtol to 1 for the whole circuit, which
