@@ -62,5 +62,10 @@ build/crossings/%.log: build/crossings.toml
 	signoff sim build/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 \
 	  --out build/crossings/$* > $@ 2>&1 || echo "crossings: $* failed" >> $@
 
+# LAYOUT
+# Stage 1 from the kit's PCells, into build/layout. KLayout's Python module must be importable.
+layout:
+	$${PYTHON_EXE:-python3} layout/stage1.py
+
 clean:
 	rm -rf build
