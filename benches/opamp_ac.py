@@ -159,7 +159,7 @@ def bench_nets(bench, cells_text, cells):
 # NETWORK
 
 STAGE_1 = {
-    "unit": "w=5.72u l=5.72u", "unit_f": "w=5.72u l=5.662u",
+    "unit": "w=5.72u l=5.72u", "unit_f": "w=5.72u l=5.7u",
     "sum_n": "w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
     "sum_p": "w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u",
     "reset_n": "w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u",
@@ -189,6 +189,18 @@ def gate_pair(name, a, b, on, onb):
             f"XM{name}p {a} {onb} {b} vdd sg13_lv_pmos {GATE_P}\n")
 
 
+def banks(p, size, early, earlyb):
+    """The Cs and Cf units of both sides with their summing-node switches, named after p."""
+    text = ""
+    for side in "pn":
+        for unit in range(1, 5):
+            text += f"x{p}cs{unit}{side} {p}sum{side} {p}bs{side} cap_cmim {size['unit']}\n"
+            text += f"x{p}cf{unit}{side} {p}sum{side} {p}bf{side} cap_cmim {size['unit_f']}\n"
+        text += f"XM{p}t{side}n {p}sum{side} {early} vcmx 0 sg13_lv_nmos {size['sum_n']}\n"
+        text += f"XM{p}t{side}p {p}sum{side} {earlyb} vcmx vcmx sg13_lv_pmos {size['sum_p']}\n"
+    return text
+
+
 def network(stage, wires):
     """The amplify-phase MDAC around one op-amp, its loop broken at the op-amp outputs."""
     size = STAGE_1 if stage == "s1" else STAGES_2_TO_4
@@ -201,13 +213,8 @@ def network(stage, wires):
     else:
         text += "".join(gate_pair(f"{p}in{bank}{side}", f"vin{side}", f"{p}b{bank}{side}", "phis", "phisb")
                         for bank in "sf" for side in "pn")
-    for side in "pn":
-        for unit in range(1, 5):
-            text += f"x{p}cs{unit}{side} {p}sum{side} {p}bs{side} cap_cmim {size['unit']}\n"
-            text += f"x{p}cf{unit}{side} {p}sum{side} {p}bf{side} cap_cmim {size['unit_f']}\n"
-        text += f"XM{p}t{side}n {p}sum{side} phise vcmx 0 sg13_lv_nmos {size['sum_n']}\n"
-        text += f"XM{p}t{side}p {p}sum{side} phiseb vcmx vcmx sg13_lv_pmos {size['sum_p']}\n"
-        text += f"x{p}bo{side} {p}out{side} {p}bf{side} phia phiab vdd 0 selpa_bootsw\n"
+    text += banks(p, size, "phise", "phiseb")
+    text += "".join(f"x{p}bo{side} {p}out{side} {p}bf{side} phia phiab vdd 0 selpa_bootsw\n" for side in "pn")
     text += f"XM{p}rsn {p}outp phis {p}outn 0 sg13_lv_nmos {size['reset_n']}\n"
     text += f"XM{p}rsp {p}outp phisb {p}outn vdd sg13_lv_pmos {size['reset_p']}\n"
     text += f"x{p}dac h l phia {p}bsp {p}bsn vrefp vcm vrefn vdd 0 selpa_subdac\n"
@@ -218,13 +225,8 @@ def network(stage, wires):
     text += "* next stage sampling, its sub-ADC, and the wire between the stages\n"
     text += "".join(gate_pair(f"{p}nx{bank}{side}", f"{p}out{side}", f"{p}nb{bank}{side}", "phia", "phiab")
                     for bank in "sf" for side in "pn")
-    for side in "pn":
-        for unit in range(1, 5):
-            text += f"x{p}ncs{unit}{side} {p}nsum{side} {p}nbs{side} cap_cmim {STAGES_2_TO_4['unit']}\n"
-            text += f"x{p}ncf{unit}{side} {p}nsum{side} {p}nbf{side} cap_cmim {STAGES_2_TO_4['unit_f']}\n"
-        text += f"XM{p}nt{side}n {p}nsum{side} phiae vcmx 0 sg13_lv_nmos {STAGES_2_TO_4['sum_n']}\n"
-        text += f"XM{p}nt{side}p {p}nsum{side} phiaeb vcmx vcmx sg13_lv_pmos {STAGES_2_TO_4['sum_p']}\n"
-        text += f"c{p}wire{side} {p}out{side} 0 15f\n"
+    text += banks(f"{p}n", STAGES_2_TO_4, "phiae", "phiaeb")
+    text += "".join(f"c{p}wire{side} {p}out{side} 0 15f\n" for side in "pn")
     text += f"x{p}adch {p}outp {p}outn r575 r425 strobe {p}qh {p}qhb vdd 0 selpa_sacmp\n"
     text += f"x{p}adcl {p}outp {p}outn r425 r575 strobe {p}ql {p}qlb vdd 0 selpa_sacmp\n"
 

@@ -271,3 +271,20 @@ def test_a_drawn_cell_is_never_taken_from_its_schematic(tmp_path):
 def test_a_missing_support_schematic_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no such file"):
         opamp_ac.with_support(drawn_only(), tmp_path)
+
+
+# SIZES
+
+@pytest.mark.parametrize("cell, sizes", [("selpa_mdac1", opamp_ac.STAGE_1), ("selpa_mdac", opamp_ac.STAGES_2_TO_4)])
+def test_network_sizes_follow_the_mdac_schematics(cell, sizes):
+    devices = {}
+    for line in (ROOT / "spice" / f"{cell}.spice").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0] in ("XCs1p", "XCf1p", "XMtpn", "XMtpp", "XMrsn", "XMrsp"):
+            devices[words[0]] = " ".join(word for word in words if "=" in word)
+    assert devices["XCs1p"] == sizes["unit"]
+    assert devices["XCf1p"] == sizes["unit_f"]
+    assert devices["XMtpn"] == sizes["sum_n"]
+    assert devices["XMtpp"] == sizes["sum_p"]
+    assert devices["XMrsn"] == sizes["reset_n"]
+    assert devices["XMrsp"] == sizes["reset_p"]
