@@ -322,7 +322,9 @@ vphiab phiab 0 pulse({vdd} 0 25.5n 0.2n 0.2n 23.6n 50n)
 vphiae phiae 0 pulse(0 {vdd} 25.5n 0.2n 0.2n 23.2n 50n)
 vphiaeb phiaeb 0 pulse({vdd} 0 25.5n 0.2n 0.2n 23.2n 50n)"""
 STOP = 199e-9
-TRANSIENT_OPTIONS = ".option reltol=1e-3"
+# KLU stopped at the first time point at ss_cold, with trouble at vrefp, after a 0.7 % change of
+# a capacitor; the default solver goes through.
+TRANSIENT_OPTIONS = ".option reltol=1e-3 sparse"
 
 # The loop is probed at the 0.1 % level, so the tolerance is tighter than in the converter runs.
 # KLU stopped with 'out of memory' on any .nodeset, so the sweeps take the default solver.

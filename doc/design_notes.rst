@@ -170,7 +170,9 @@ step too small at node vrefp (seed 3 at 0.566 µs, seed 5 at 0.241 µs). Both st
 reproduced on that commit. The same seed 3 ran through with the default sparse solver in place
 of KLU at the bench's tolerance of 1e-4, and also with KLU at 1e-3, so the stop is numerical and
 not a fault of the circuit. The bench now runs at 1e-3, which moved the gains by less than 1e-4
-against 1e-4 at tt, and none of 60 seed runs at ss_cold, tt and ff_hot has stopped since.
+against 1e-4 at tt, and none of 60 seed runs at ss_cold, tt and ff_hot has stopped since. The
+loop-gain bench's transient met the same stop at its first time point at ss_cold after a 0.7 %
+change of a capacitor, and runs with the default solver.
 
 Corners, mismatch and the drawn stage 1
 =======================================
