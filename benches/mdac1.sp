@@ -91,8 +91,11 @@ cl2n o2n vssa 330f
 * The summing nodes and boost capacitors see only capacitors in the first amplify phase, so a
 * 1 Tohm shunt on every node gives the operating point a DC path. It is far too weak to act in
 * 700 ns. A tolerance of 1e-3 moved the gains by less than 1e-4 against 1e-4 at half the cost.
+* On the extracted stage 1 at tt the trapezoidal rule took 56 s against 82 s for gear, with the
+* gains 3e-4 above, settle_err_pct 0.007 % off and the output CM 0.6 mV off a gear run at 1e-4
+* (runs of 2026-12-23). A larger largest step moved settle_err_pct by 0.2 %, so it stays at 1 ns.
 option rshunt=1e12
-option reltol=1e-3
+option reltol=1e-3 method=trap
 save vinp vinn o1p o1n o2p o2n phi1e phi2e
 tran 1n 662n
 let vin = v(vinp) - v(vinn)

@@ -309,7 +309,9 @@ vstrobe strobe 0 0
 # the fourth amplify phase, so that a run stays near one minute. The summing nodes are then
 # about 13 mV below where they stand after seven periods, as vcmx recovers from power-down, and
 # the margins at tt were 0.2 degree apart. The transient only sets the bias, so it keeps the
-# default tolerance.
+# default tolerance. Only its last nanosecond is kept, and ngspice would then cap the step at a
+# fiftieth of that, 20 ps, through all 199 ns (10 000 time points, 95 s at tt); the largest step
+# is therefore given as 0.5 ns.
 PHASES_SWITCHING = """\
 * PHASES
 vpd pd 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
@@ -350,7 +352,7 @@ def transient_deck(header, netlist, wires, saved):
             + COMMON.format(header=header, netlist=netlist, options=TRANSIENT_OPTIONS, phases=PHASES_SWITCHING,
                             networks=networks(wires))
             + "\n.control\n" + "".join(f"save {line}\n" for line in lines)
-            + f"tran 0.5n {STOP:.4g} {STOP - 1e-9:.4g}\n"
+            + f"tran 0.5n {STOP:.4g} {STOP - 1e-9:.4g} 0.5n\n"
             + "let last = length(time) - 1\n"
             + f"if time[last] < {STOP - 0.05e-9:.5g}\n  echo \"error: transient stopped at $&time[last] s\"\n  quit 1\nend\n"
             + "set wr_singlescale\nset wr_vecnames\nwrdata transient_end.dat all\n.endc\n.end\n")
