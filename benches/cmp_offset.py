@@ -26,7 +26,8 @@ DECK = """\
 .include {header}
 .include {netlist}
 
-.option method=gear reltol=5e-4
+* The trapezoidal rule took 14 s against 20 s for gear at tt (runs of 2026-12-23).
+.option method=trap reltol=5e-4
 
 * SUPPLY, REFERENCES AND BIAS
 Vvdd vdd 0 {{vdd}}
