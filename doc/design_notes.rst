@@ -339,6 +339,34 @@ pnp, an nBuLay notch beside a narrow ntap1 (NBL.a), dummy tabs of the two arrays
 (TM1.b), and clocks coupling 2 to 11 fF into the CMFB's capacitor nodes, which pulled the
 output CM down by 34 mV until those tracks were moved away.
 
+Run time on the extracted stage 1
+---------------------------------
+
+With the drawn op-amp, CMFB and stage 1 in every converter bench, the mdac1 bench took 82 s at tt
+against about 45 s on the schematic. Extraction gives one device a finger, so the op-amp grows
+from 39 devices to 173 and the extracted stage 1 holds 341, and ngspice spends about 90 % of a run
+evaluating the devices (`rusage`: 74 s of matrix load in 81 s). The attempts, each on the same
+run at tt (2026-12-23):
+
+1. The trapezoidal rule in place of gear: 56 s, 2919 time points against 4524. Against gear at a
+   tolerance of 1e-4 the gains moved by 3e-4, settle_err_pct by 0.007 % and the output CM by
+   0.6 mV. Kept.
+2. A largest step of 3 or 5 ns in place of 1 ns: 46 s, but settle_err_pct moved by up to 0.2 %
+   and one region's gain by 0.1 %, as the measures interpolate over the longer steps. Not kept.
+3. A charge tolerance of 1e-13 or 1e-12: 32 to 48 s, with gains 0.05 to 0.8 % off or a run that
+   stopped. Not kept.
+
+The loop-gain bench's transient keeps only its last nanosecond, and ngspice caps the largest
+step at a fiftieth of the kept span, so it stepped at 20 ps through all 199 ns (10 000 time
+points, 95 s at tt). Its largest step is now 0.5 ns: 20 s a run, with margins within 0.005
+degree. The comparator offset search takes the trapezoidal rule, 14 s against 20 s at tt, with
+offsets within the search's 2.3 mV bracket. On the ramp a largest step of 2 ns saved only 6 % on
+the first 1.5 µs at tt, and was not taken.
+
+The CI run of 2026-12-23 took 140 CPU-minutes in all (29 minutes on eight cores), against 180.
+mdac1 still takes 0.78 to 0.95 minute a run against the plan's 0.5, and wakeup 6.5 to 6.7
+minutes against 6; both stand on the pending list.
+
 Crossings
 ---------
 

@@ -182,7 +182,8 @@ finding below came with its failing case. No limit was eased.
      - The first CI run took 200 CPU-minutes
      - Blocks landing on a two-core machine
      - Budget rebuilt from measured times (R25)
-     - Run times from CI's log in the README
+     - Run times from CI's run folders in the README: 140 CPU-minutes in the CI run of
+       2026-12-23
    * - R21
      - The output CM sat near 0.13 V for about 100 ns after the release, because the summing
        nodes fell to 0 V in power-down and dragged vcmx down
@@ -211,8 +212,12 @@ finding below came with its failing case. No limit was eased.
    * - R25
      - Today's runs summed to 189 CPU-minutes before extraction, the model and the faults
      - Blocks landing on a two-core machine
-     - 180 CPU-minutes in all; faults aimed at opamp_ac and at DRC
-     - Run times from CI's log in the README
+     - 180 CPU-minutes in all; faults aimed at opamp_ac and at DRC; the trapezoidal rule in
+       mdac1 and cmp_offset, and a 0.5 ns largest step in the loop-gain transient. mdac1 (0.8 to
+       0.95 minute a run) and wakeup (6.5 to 6.7 minutes) stay above their shares and on the
+       pending list
+     - Run times from CI's run folders in the README: 140 CPU-minutes in the CI run of
+       2026-12-23
    * - R26
      - Three flash comparators kick o4p and o4n together, and no row judges the mean shift
      - Margin of ramp_codes

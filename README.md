@@ -17,30 +17,39 @@ clk ─► clkgen ─► phases      ibias,pd ─► bias ─► op-amp biases, 
 
 ## Results
 
-The table below is `spec/table.md` of the CI run of commit 34a7184 on 2026-12-22
-(`signoff run signoff/selpa.toml` from a clean clone, SIGNOFF OPEN). Every figure comes from the
-schematic: no block is drawn yet, so the rows about the extracted stage 1 also ran on its
-schematic. Rows that are not met or not measured are on the list in `signoff/pending` with their
-reasons.
+The tables below are `spec/table.md` of the two configurations in the CI run of commit 7aa31bd
+on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME, 29 minutes on eight cores):
+`signoff/selpa.toml` ended in SIGNOFF OPEN and `signoff/stage1.toml` in SIGNOFF PASS. Both
+planted faults were caught. Rows that are not met or not measured are on the list in
+`signoff/pending` with their reasons.
+
+Where the figures come from: the op-amp, the CMFB and stage 1 are drawn, and in every bench of
+both configurations they are simulated from their extracted layouts (stage 1 whole, and the
+op-amp and CMFB of stages 2 to 4). Every other block (clock generator, bias, ladder,
+comparators, bootstrapped switches and sub-DACs of stages 2 to 4, the flash) comes from its
+schematic, and so signoff words the status of the converter rows as "on the schematic". The
+stage-1 rows run on the three drawn cells alone.
+
+### Converter (`signoff/selpa.toml`)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole converter, 128-sample ramp at typical: codes missing | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| 128-sample ramp, stage 1 extracted: codes missing of 64 | at most 0 | 1 | codes | ff_hot | 0 | 1 | missed on the schematic |
+| 128-sample ramp, stage 1 extracted: codes missing of 64 | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | 128-sample ramp, stage 1 extracted: steps backward | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Stage-1 residue gain, stage 1 extracted, fixed-seed mismatch run | at least 1.98, at most 2.02 |  |  |  |  |  | not measured |
-| Comparator offset sigma, stage threshold (+-150 mV), untrimmed, kickback included | at most 12 | 5.9051 | mV | tt, sigma of 20 samples | 5.9051 | 5.9051 | met on the schematic |
-| Comparator offset sigma, outer flash threshold (+-300 mV), untrimmed, kickback included | at most 12 | 6.5522 | mV | tt, sigma of 20 samples | 6.5522 | 6.5522 | met on the schematic |
-| Op-amp differential phase margin, loaded by the amplify-phase MDAC, stage 1 extracted | at least 55 | 56.671 | deg | ff_hot | 56.671 | 83.184 | met on the schematic |
-| Op-amp common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 69.066 | deg | ff_hot | 69.066 | 76.764 | met on the schematic |
-| Wake-up: codes within 1 LSB of settled, after power-down is released | at most 1.5 | 0.4752 | us | ff_hot | 0.2752 | 0.4752 | met on the schematic |
+| Stage-1 residue gain, stage 1 extracted, fixed-seed mismatch run | at least 1.98, at most 2.02 | 1.9991 |  | ss_cold sample 1 | 1.9991 | 2.0008 | met on the schematic |
+| Comparator offset sigma, stage threshold (+-150 mV), untrimmed, kickback included | at most 12 | 8.2649 | mV | tt, sigma of 20 samples | 8.2649 | 8.2649 | met on the schematic |
+| Comparator offset sigma, outer flash threshold (+-300 mV), untrimmed, kickback included | at most 12 | 6.4961 | mV | tt, sigma of 20 samples | 6.4961 | 6.4961 | met on the schematic |
+| Op-amp differential phase margin, loaded by the amplify-phase MDAC, stage 1 extracted | at least 55 | 67.173 | deg | ff_hot | 67.173 | 86.929 | met on the schematic |
+| Op-amp common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 89.951 | deg | ss_cold | 89.951 | 97.766 | met on the schematic |
+| Wake-up: codes within 1 LSB of settled, after power-down is released | at most 1.5 | 0.1752 | us | tt | 0.1751 | 0.1752 | met on the schematic |
 | Wake-up: data-valid risen, after power-down is released | at most 1.5 | 0.9513 | us | tt | 0.9513 | 0.9513 | met on the schematic |
-| Wake-up: data-valid rises no earlier than the codes settle | at least 0 | 0.4761 | us | ff_hot | 0.4761 | 0.6761 | met on the schematic |
-| Power-down supply current, clock stopped at the pin, bench bias and reference currents excluded | at most 5 | 3.0873 | uA | ff_hot | 0.52877 | 3.0873 | met on the schematic |
-| Active power while converting at 20 MS/s | at most 10 | 2.8317 | mW | tt | 2.8317 | 2.8317 | met on the schematic |
+| Wake-up: data-valid rises no earlier than the codes settle | at least 0 | 0.7761 | us | tt | 0.7761 | 0.7761 | met on the schematic |
+| Power-down supply current, clock stopped at the pin, bench bias and reference currents excluded | at most 5 | 3.9307 | uA | ff_hot | 0.51943 | 3.9307 | met on the schematic |
+| Active power while converting at 20 MS/s | at most 10 | 3.2085 | mW | tt | 3.2085 | 3.2085 | met on the schematic |
 | Real-number model against the transistors: largest code difference over the ramp | at most 1 |  | LSB |  |  |  | not measured |
 | SNDR, near-Nyquist coherent tone, worst corner (model) | at least 35 |  | dB |  |  |  | not measured (stretch) |
-| SNDR, 128-sample coherent tone at typical (transistors) | at least 34 | 36.364 | dB | tt | 36.364 | 36.364 | met on the schematic (stretch) |
+| SNDR, 128-sample coherent tone at typical (transistors) | at least 34 | 36.68 | dB | tt | 36.68 | 36.68 | met on the schematic (stretch) |
 | Self-checking bench of the logic around the model: failures | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Stock OpenROAD flow on sg13g2_stdcell: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
@@ -48,6 +57,23 @@ reasons.
 | Hold slack at the slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+### Drawn stage 1 (`signoff/stage1.toml`)
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Stage-1 residue gain of the extracted MDAC, in each decision region | at least 1.98, at most 2.02 | 1.9992 |  | ss_hot | 1.9992 | 2.0001 | met |
+| Extracted op-amp: differential phase margin, loaded by the amplify-phase MDAC | at least 55 | 67.173 | deg | ff_hot | 67.173 | 86.929 | met |
+| Extracted op-amp and CMFB: common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 89.951 | deg | ss_cold | 89.951 | 97.766 | met |
+
+DRC shows no error and LVS matches on selpa_ota, selpa_sccmfb and selpa_mdac1. The cell areas,
+reported and not bound, are 9951 µm² for the op-amp, 3258 µm² for the CMFB and 46327 µm² for
+stage 1 (151.6 × 306.5 µm); `doc/stage1_layout.png` shows stage 1, drawn by `layout/plot.py`.
+
+Beyond the rows, the mdac1 runs of the same CI run print the output CM at the end of each
+amplify phase and the settling error: settle_err_pct lies within -0.13 to +0.01 % at every
+corner and seed, and the output CM reaches +25 mV at full swing, which is over the ±15 mV of the
+plan and stays on the pending list.
 
 ## Pins
 
@@ -67,22 +93,40 @@ Dk in {-1, 0, +1} and the flash code F in 0..3. It appears 3 clock cycles after 
 
 ## Getting started
 
-The macro needs ngspice 45, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against the
-specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that everything that failed is on the list in `signoff/pending`.
+The macro needs ngspice 45, Icarus Verilog, Yosys, KLayout with its Python module, Magic and
+Netgen (which signoff uses for extraction, DRC and LVS), Python 3 with NumPy and pytest, the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against
+the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that everything that failed is on the list in `signoff/pending`.
+
+Draw the op-amp, the CMFB and stage 1 into `build/layout/` (no GDS is committed), and plot the
+stage-1 picture:
+
+    make layout
+    $PYTHON_EXE layout/plot.py
 
 Run the whole converter on the 128-sample ramp at the typical corner, and print its codes
-(about 25 minutes on one core):
+(about 19 minutes on one core):
 
     make ramp
 
-Run the tests of the measurement code:
+Run one bench at one corner while working, and the tests of the measurement code:
 
+    signoff sim signoff/selpa.toml mdac1 --corner tt
     make test
 
-`bash .ci/run` builds the logic, runs the tests, then runs `signoff run` on each configuration
-in `signoff/` and prints `signoff/pending`, the list of everything not met or not built yet.
+Run both configurations (the converter, and the drawn stage 1 with DRC, LVS and extraction):
+
+    make signoff
+
+Run the shortest bench of each block at the four crossings of the plan, outside CI, from a
+configuration that the target writes under `build/`:
+
+    make -j3 crossings
+
+`bash .ci/run` installs what it uses, builds the logic and the layout, runs the tests, then runs
+`signoff run` on each configuration in `signoff/` and prints `signoff/pending`, the list of
+everything not met or not built yet.
 
 ## Benches
 
@@ -96,13 +140,22 @@ point.
 |---|---|---|
 | ramp | 128-sample ramp, two samples a code, whole converter | missing_codes, backward_steps |
 | sine | 128-sample coherent tone of 61 cycles at -0.5 dBFS | sndr_db |
-| wakeup | pd released as the clock starts, DC input at the centre of code 62 | settle_us, valid_us, valid_margin_us |
+| wakeup | pd released as the clock starts, DC input at the centre of code 62 | settle_us, valid_us, valid_margin_us, final_code |
 | pd | pd high, clock held low | idd_ua |
 | power | converting a full-scale square wave, ten whole periods | p_mw |
-| mdac1 | stage 1 with forced decisions, loaded by stage 2 and its comparators | gain (three regions), gain_mdac, settle_err_pct |
-| opamp_ac | loop gain of the amplify-phase MDAC, DM and CM, stage 1 and stages 2 to 4 | pm_dm_deg, pm_cm_deg, op_diff_mv |
-| cmp_offset | threshold search on the real ladder, one run a sample | stage_mv, flash_mv |
+| mdac1 | stage 1 with forced decisions, residues to ±0.6 V in each decision region, loaded by stage 2 and its comparators | gain (three regions), gain_mdac, settle_err_pct, out_cm_high_mv, out_cm_low_mv |
+| opamp_ac | command: a transient with the real phases sets the bias, then the loop gain of the amplify-phase MDAC, DM and CM, stage 1 and stages 2 to 4, built from the product's cells, with the extracted wiring of mdac1 read from `$SIGNOFF_NETLIST` | pm_dm_deg, pm_cm_deg, ugf_dm_mhz, ugf_cm_mhz, op_diff_mv, wire_sum_ff, wire_out_ff |
+| cmp_offset | command: threshold search of a stage and a flash comparator on the real ladder, behind the product's op-amp in its amplify-phase loop, one run a sample | stage_mv, flash_mv, stage_cm_mv, flash_cm_mv |
+| bootsw | the stage-1 input switch onto its sampling capacitors, with the sub-DAC on the bottom plate in the other phase, phases from the clock generator (no row; run while designing and at the crossings) | stress_v, stress_over_vdd_v, ron_ohm, cb_min_v |
+| clkgen | the clock generator with the converter's gate loads on its phase and strobe lines (no row; run while designing and at the crossings) | nonoverlap_ns, decision_window_ns, lead_ns, strobe_after_sample_ns, phase_swing_v |
 
+Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate
+test bug:
+
+| patch | what it does | caught by |
+|---|---|---|
+| tests/faults/nulling_resistor_digit.patch | the op-amp's nulling resistors 1.2 µm long in place of 12 µm | pm_dm (selpa.toml), after `make layout` redraws the op-amp |
+| tests/faults/array_gap_digit.patch | the spacing of the capacitor array in the layout script a digit short (0.26 µm in place of 2.6 µm) | DRC (stage1.toml) |
 
 ## Layout of the repository
 
@@ -110,33 +163,35 @@ point.
 |---|---|
 | spice/ | one subcircuit a file, `selpa_NAME` |
 | rtl/ | the logic and its d_cosim wrapper |
+| layout/ | the KLayout script that draws the op-amp, the CMFB and stage 1, and the script of the layout picture |
 | benches/ | ngspice decks, command benches and the measurement code |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
-| doc/ | the design review table and the design notes |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of the measurement code and the layout script, with inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the design review table, the design notes and the stage-1 layout picture |
 
 ## Run times
 
-Each figure is the time of one ngspice run in the same CI run, read from its run folder, with
-eight runs sharing the eight cores of the machine, so it is close to the time on one core.
+Each figure is the time of one run in the CI run of 2026-12-23, read from the times of the files
+in its run folder, with eight runs sharing the eight cores of the machine, so it is close to the
+time on one core.
 
-| bench | runs | minutes a run at tt | minutes a run, other corners | CPU-minutes in all |
-|---|---|---|---|---|
-| ramp | 3 | 23.0 | 26.6 (ss_cold), 23.4 (ff_hot) | 73 |
-| sine | 1 | 23.5 | | 24 |
-| wakeup | 3 | 8.2 | 8.8 (ss_cold), 8.1 (ff_hot) | 25 |
-| mdac1 | 30 | 1.5 to 1.7 | 0.9 to 2.3 | 54 |
-| cmp_offset | 20 | 0.8 to 1.1 | | 19 |
-| power | 1 | 3.6 | | 4 |
-| pd | 3 | 0.5 | 0.5 | 2 |
-| opamp_ac | 3 | 0.3 | 0.3 | 1 |
+| configuration | bench | runs | minutes a run at tt | minutes a run, other corners | CPU-minutes in all |
+|---|---|---|---|---|---|
+| selpa | ramp | 3 | 18.8 | 19.6 (ss_cold), 19.2 (ff_hot) | 57.6 |
+| selpa | sine | 1 | 19.5 | | 19.5 |
+| selpa | wakeup | 3 | 6.6 | 6.7 (ss_cold), 6.5 (ff_hot) | 19.8 |
+| selpa | mdac1 | 30 | 0.81 to 0.95, 10 seeds a corner, at tt, ss_cold and ff_hot | | 26.4 |
+| selpa | cmp_offset | 20 | 0.23 to 0.27 | | 5.1 |
+| selpa | power | 1 | 2.9 | | 2.9 |
+| selpa | pd | 3 | 0.7 | 0.8 (ss_cold), 0.8 (ff_hot) | 2.3 |
+| selpa | opamp_ac | 3 | 0.3 | 0.3, 0.3 | 0.9 |
+| stage1 | mdac1 | 4 | 0.8 | 0.8 (ss_cold, ss_hot, ff_hot) | 3.3 |
+| stage1 | opamp_ac | 4 | 0.3 | 0.3 to 0.4 | 1.3 |
 
-The whole CI run took 39.5 minutes on eight cores and 200 CPU-minutes, against the plan's
-150 CPU-minutes, and the ramp takes 23 minutes at tt against 20. The time goes into the device
-models: the converter has about 1100 MOS transistors (half of them in the fifteen comparators),
-and each time point costs about 30 ms. Two changes of the simulator settings halved the converter
-runs before this figure (xtrtol and KLU, see the design notes). What remains over the budget is the
-ramp at three corners, the sine and the thirty mdac1 runs, which take 1.5 minutes each against
-the plan's 1 minute. On a two-core machine the run would take about 100 minutes, inside the
-120-minute limit with little margin.
-
+Extraction, DRC and LVS of the three drawn cells took 10 s, and the two faults 25 s and 8 s.
+The whole CI run took 29 minutes on eight cores and 140 CPU-minutes (user time of `.ci/run`),
+within the plan's 180; on a two-core machine it would take about 75 minutes. Two benches stay
+above their shares of the plan and are on the pending list: mdac1 (0.8 to 0.95 minute a run
+against 0.5) and wakeup (6.5 to 6.7 minutes against 6). The time goes into the device models:
+the extracted layout gives one device a finger, so the drawn op-amp has 173 devices against its
+schematic's 39, and ngspice spends about 90 % of a run evaluating them (see the design notes).
