@@ -14,7 +14,7 @@
 .option xtrtol=7
 
 * The trapezoidal rule took 27 % less time than gear on the power bench at tt with the same
-* power to 0.1 %. The codes need no more, while the stage-1 bench keeps gear for its 0.01 %.
+* power to 0.1 %. The codes need no more. The stage-1 bench takes the same rule (see its deck).
 .option method=trap
 
 * At ss_cold the leakage is too small to hold the nodes that every switch leaves open, and with
