@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import adc_measure as measure  # noqa: E402
+import ramp  # noqa: E402
 
 VDD = 1.2
 PERIOD = 50e-9
@@ -129,29 +130,29 @@ def test_ramp_refuses_codes_out_of_range():
         measure.ramp_figures([])
 
 
-def test_ramp_script(tmp_path):
+def test_ramp_codes_at_falling_edges(tmp_path):
     codes = [code // 2 for code in range(128)]
     codes[10:12] = [4, 4]  # code 5 gone
     write_table(tmp_path / "ramp.dat", converter_waveform(codes))
-    done = run_script("ramp_codes.py", tmp_path, "--first", "0")
-    assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"missing_codes": 1, "backward_steps": 0}
-    assert (tmp_path / "ramp_codes.txt").read_text().split()[:12] == [str(code) for code in codes[:12]]
+    found = ramp.read_codes(tmp_path / "ramp.dat", VDD, first=0)
+    assert found == codes
+    assert measure.ramp_figures(found) == (1, 0)
 
 
-def test_ramp_script_shifted_by_one_edge(tmp_path):
+def test_ramp_codes_shifted_by_one_edge(tmp_path):
     codes = [63] + [code // 2 for code in range(128)]
     write_table(tmp_path / "ramp.dat", converter_waveform(codes))
-    done = run_script("ramp_codes.py", tmp_path, "--first", "1")
-    assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"missing_codes": 0, "backward_steps": 0}
-    assert (tmp_path / "ramp_codes.txt").read_text().split()[0] == "0"
+    found = ramp.read_codes(tmp_path / "ramp.dat", VDD, first=1)
+    assert found[0] == 0
+    assert measure.ramp_figures(found) == (0, 0)
 
 
-def test_ramp_script_fails_without_data_or_supply(tmp_path):
-    assert run_script("ramp_codes.py", tmp_path, "--first", "0").returncode != 0
+def test_ramp_codes_fail_without_data_or_edges(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        ramp.read_codes(tmp_path / "ramp.dat", VDD, first=0)
     write_table(tmp_path / "ramp.dat", converter_waveform(list(range(64))))
-    assert run_script("ramp_codes.py", tmp_path, "--first", "0", vdd=None).returncode != 0
+    with pytest.raises(measure.MeasureError):
+        ramp.read_codes(tmp_path / "ramp.dat", VDD, first=0)
 
 
 # WAKE-UP

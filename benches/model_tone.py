@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""SNDR of the real-number model on a long coherent tone near Nyquist."""
+
+import math
+
+import adc_measure as measure
+import model_blocks
+import model_run
+from ramp import environment
+
+COUNT = 1024
+CYCLES = 509              # prime, so every sample falls on its own phase; 9.94 MHz at 20 MS/s
+AMPLITUDE = 0.6 * 10 ** (-0.5 / 20)
+
+
+def tone_samples():
+    return [AMPLITUDE * math.sin(2 * math.pi * CYCLES * k / COUNT + 0.3) for k in range(COUNT)]
+
+
+def work():
+    header, netlist, folder, vdd = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = model_blocks.measure_parameters(header, netlist, folder, vdd)
+    for name in model_blocks.NAMES:
+        print(f"parameter {name} {parameters[name]:.6g}")
+    codes = model_run.model_codes(folder / "model.params", tone_samples(), folder, "tone")
+    print(f"sndr_db = {measure.coherent_sndr(codes, CYCLES):.3f}")
+
+
+if __name__ == "__main__":
+    measure.main(work)
