@@ -3,7 +3,7 @@ BUILD := build/rtl
 RTL := rtl/selpa_dig.sv
 COSIM := $(BUILD)/selpa_dig_cosim.vvp
 
-.PHONY: all rtl test ramp signoff layout crossings clean
+.PHONY: all rtl flow gates test ramp signoff layout crossings datasheet clean
 
 all: rtl
 
@@ -20,6 +20,22 @@ $(BUILD)/selpa_dig.json: $(RTL) | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# GATE LEVEL
+# The stock OpenROAD flow on the logic, and its netlist as kit transistors for the pd and power
+# benches. The flow starts afresh at every change of its inputs.
+FLOW := build/flow
+GATES := build/gates/selpa_logic_gates.spice
+
+flow: $(FLOW)/selpa_dig.v
+
+$(FLOW)/selpa_dig.v: $(RTL) flow/run_flow.sh flow/config.mk flow/selpa_dig.sdc flow/make_tracks.tcl flow/fastroute.tcl
+	flow/run_flow.sh $(FLOW)
+
+gates: $(GATES)
+
+$(GATES): $(FLOW)/selpa_dig.v flow/gates_spice.py
+	$(PYTHON) flow/gates_spice.py --netlist $(FLOW)/selpa_dig.v --spef $(FLOW)/selpa_dig.spef --out $@
 
 # TESTS
 test:
@@ -66,6 +82,18 @@ build/crossings/%.log: build/crossings.toml
 # Stage 1 from the kit's PCells, into build/layout. KLayout's Python module must be importable.
 layout:
 	$${PYTHON_EXE:-python3} layout/stage1.py
+
+# DATASHEET
+# The figures of doc/datasheet.md, from the folder of a finished `signoff run signoff/selpa.toml`.
+# PLOTS_RUN names that run in every caption, e.g. PLOTS_RUN="CI run of 7aa31bd on 2026-12-23",
+# and PLOTS_OPTIONS=--model adds the model's ramp codes.
+PLOTS_FROM ?= build/signoff/selpa
+PLOTS_RUN ?=
+PLOTS_OPTIONS ?=
+
+datasheet:
+	@test -n "$(PLOTS_RUN)" || { echo 'datasheet: set PLOTS_RUN to the run of $(PLOTS_FROM), e.g. PLOTS_RUN="CI run of 7aa31bd on 2026-12-23"'; exit 1; }
+	$(PYTHON) doc/plots.py $(PLOTS_FROM) --run "$(PLOTS_RUN)" $(PLOTS_OPTIONS)
 
 clean:
 	rm -rf build

@@ -1,5 +1,11 @@
 * SELPA power-down current, clock held low
-.include selpa_fixture.inc
+.include ../spice/selpa_top_gates.spice
+.include selpa_board.inc
+
+* MACRO
+* The logic is the flow's gate-level netlist in the kit's transistors (make gates), so that its
+* leakage and switching are counted.
+xdut vinp vinn vrefp vrefn vcm ibias clk pd d5 d4 d3 d2 d1 d0 valid vdda vssa vddd vssd selpa_top_gates
 
 * INPUT AT MID-SCALE
 vinp_src inp_src 0 0.5
