@@ -435,3 +435,69 @@ Two cases miss a target and stand on the pending list: the output CM at full swi
 comparators' systematic offset at ss_cold with fast passives (+14 mV at the stage threshold and
 +32 mV at the outer flash threshold, which is 2 mV at the converter's input). The stress_v
 figures sit within 30 mV of vdd at every crossing, as at the corners.
+
+Model, logic and flow
+=====================
+
+These notes come from `signoff sim signoff/selpa.toml BENCH --corner tt` runs of 2026-12-23,
+with stage 1 extracted and the other analog blocks from their schematics.
+
+How the model takes its parameters
+----------------------------------
+
+The model (`model/selpa_model.sv`) holds, for stage 1 and for the stage-2 MDAC that stands for
+stages 2 to 4, a gain and an offset in each decision region and one settling error. The ramp and
+model benches measure them at their own corner before they use the model:
+
+- A stage run forces the decisions of stage 1 and stage 2 and puts each stage's residue at
+  -0.6 and +0.6 V in each of its regions, so that each region gives its slope and offset from its
+  two ends. The last sample is followed by a long low and a long high clock phase, and each
+  stage's residue is read once at the time its window normally ends and once when settled. The
+  gain and offset are divided by one less the settling error, so that the model, which applies
+  the error again, gives back the windowed residue at the measured points.
+- The threshold search of the comparator bench gives the offset of the upper stage threshold and
+  of the upper flash threshold, each behind the op-amp that drives it and on the real ladder.
+  The block runs have no mismatch and the circuits are symmetric, so the lower thresholds are
+  taken as the mirror of the upper ones and the middle flash threshold at zero.
+- The model carries no noise term. Its SNDR is that of quantisation and the measured static
+  errors.
+
+At tt the stage-1 gains are 1.9994 in every region and its outer regions are offset by -3.3 and
++3.3 mV, which is the drop of the reference path through the sub-DAC. The stage-2 MDAC has gains
+of 2.005 to 2.008, its settling error is below 0.01 % and that of stage 1 -0.03 %. The stage
+threshold sits +6.9 mV and the outer flash threshold +9.4 mV from nominal.
+
+Model against the transistors on the ramp
+-----------------------------------------
+
+At tt the model and the transistors agree on 122 of the 128 samples and differ by one code on
+six (samples 10, 18, 101, 109, 117 and 126). There the transistors' transition has moved by more
+than the quarter LSB between a sample and the nearest transition, while the model's has not. The
+model is linear within a region between the two measured ends, and it gives stages 3 and 4 the
+stage-2 parameters, so a bow of the residue within a region or a difference between the later
+stages does not appear in it. The row allows one code, and a difference of two would need a
+transition error of more than 1.25 LSB.
+
+A planted slip in the feedback trim, seen by the model
+-------------------------------------------------------
+
+The fault `tests/faults/feedback_trim_decimal.patch` shortens the stage-1 feedback units by
+3.5 % where the trim asks for 0.35 %. The stage-1 gain row of the stage-1 configuration, on
+the mdac1 bench, reads 2.0320 with it at tt against at most 2.02. Applied to a copy outside CI, the model bench at tt read stage-1
+gains of 2.0313 in place of 1.9994, and the model's near-Nyquist SNDR fell from 37.43 to
+36.43 dB. The ramp is not used to catch it, because a fault reruns its row at every corner.
+
+Leakage of the gate-level logic at ff_hot
+-----------------------------------------
+
+The first pass of the stock flow gave 141 cells, among them 21 port buffers, 12 hold delay cells
+and five clock buffers of drive 4. With that netlist in the pd bench the power-down current at
+ff_hot was 5.23 µA, over the specification's 5 µA, and the logic alone drew 1.29 µA against its
+budget of 1 µA. The flip-flops make about half of it (about 20 nA each at ff and 85 C), and each
+delay cell adds about 14 nA. Before any repair the worst hold slack was already +0.018 ns, so the
+delay cells were there only for the flow's 0.1 ns repair margin. We set DONT_BUFFER_PORTS = 1,
+CTS_BUF_LIST = sg13g2_buf_1 and HOLD_SLACK_MARGIN = 0.02, which gives 110 cells, 0.94 µA of
+logic leakage and 4.87 µA in all at ff_hot, with the hold slack at the fast corner still
++0.020 ns after the 0.1 ns clock uncertainty. ABC's area script gave more cells (143) and more
+leakage, and was not kept. Hold margin and leakage pull against each other here: every delay
+cell added for hold costs leakage at ff_hot.
