@@ -313,7 +313,33 @@ def simulate(deck, name, folder):
     (folder / f"{name}.log").write_text(done.stdout)
     if done.returncode != 0:
         raise BlockError(f"ngspice exited with {done.returncode} on {name}.sp, see {folder / (name + '.log')}")
+    if found := cmp_offset.ERROR.search(done.stdout):
+        raise BlockError(f"ngspice reported on {name}.sp: {found.group(0).strip()}")
     return done.stdout
+
+
+def environment():
+    """(header, netlist, run folder, vdd) that signoff gives a command bench."""
+    try:
+        header, netlist = (Path(os.environ[f"SIGNOFF_{name}"]) for name in ("HEADER", "NETLIST"))
+    except KeyError as error:
+        raise measure.MeasureError(f"{error} is not set") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise measure.MeasureError(f"{path}: no such file")
+    return header, netlist, measure.run_folder(), measure.supply()
+
+
+def parameters_at_corner():
+    """Runs the block simulations of a command bench's corner and prints the parameters.
+
+    Returns (header, netlist, run folder, vdd, path of the parameter file)."""
+    header, netlist, folder, vdd = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = measure_parameters(header, netlist, folder, vdd)
+    for name in NAMES:
+        print(f"parameter {name} {parameters[name]:.6g}")
+    return header, netlist, folder, vdd, folder / "model.params"
 
 
 def measure_parameters(header, netlist, folder, vdd):

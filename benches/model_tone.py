@@ -6,7 +6,6 @@ import math
 import adc_measure as measure
 import model_blocks
 import model_run
-from ramp import environment
 
 COUNT = 1024
 CYCLES = 509              # prime, so every sample falls on its own phase; 9.94 MHz at 20 MS/s
@@ -18,12 +17,8 @@ def tone_samples():
 
 
 def work():
-    header, netlist, folder, vdd = environment()
-    folder.mkdir(parents=True, exist_ok=True)
-    parameters = model_blocks.measure_parameters(header, netlist, folder, vdd)
-    for name in model_blocks.NAMES:
-        print(f"parameter {name} {parameters[name]:.6g}")
-    codes = model_run.model_codes(folder / "model.params", tone_samples(), folder, "tone")
+    _, _, folder, _, parameters = model_blocks.parameters_at_corner()
+    codes = model_run.model_codes(parameters, tone_samples(), folder, "tone")
     print(f"sndr_db = {measure.coherent_sndr(codes, CYCLES):.3f}")
 
 

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """Ramp of 128 samples on the model and on the transistors, and the codes' differences."""
 
-import os
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import adc_measure as measure
@@ -20,17 +17,6 @@ COSIM = "$ROOT/build/rtl/selpa_dig_cosim.vvp"
 
 def ramp_samples():
     return [-0.6 + STEP * (k + 0.5) for k in range(COUNT)]
-
-
-def environment():
-    try:
-        header, netlist = (Path(os.environ[f"SIGNOFF_{name}"]) for name in ("HEADER", "NETLIST"))
-    except KeyError as error:
-        raise measure.MeasureError(f"{error} is not set") from None
-    for path in (header, netlist):
-        if not path.is_file():
-            raise measure.MeasureError(f"{path}: no such file")
-    return header, netlist, measure.run_folder(), measure.supply()
 
 
 def transistor_deck(header, netlist, folder):
@@ -58,9 +44,7 @@ def transistor_deck(header, netlist, folder):
 
 def transistor_codes(header, netlist, folder, vdd):
     deck = transistor_deck(header, netlist, folder)
-    log = model_blocks.simulate(deck, "ramp", folder)
-    if found := model_blocks.cmp_offset.ERROR.search(log):
-        raise measure.MeasureError(f"ngspice reported: {found.group(0).strip()}")
+    model_blocks.simulate(deck, "ramp", folder)
     return read_codes(folder / "ramp.dat", vdd)
 
 
@@ -79,13 +63,8 @@ def model_error(model, transistors):
 
 
 def work():
-    header, netlist, folder, vdd = environment()
-    folder.mkdir(parents=True, exist_ok=True)
-
-    parameters = model_blocks.measure_parameters(header, netlist, folder, vdd)
-    for name in model_blocks.NAMES:
-        print(f"parameter {name} {parameters[name]:.6g}")
-    model = model_run.model_codes(folder / "model.params", ramp_samples(), folder)
+    header, netlist, folder, vdd, parameters = model_blocks.parameters_at_corner()
+    model = model_run.model_codes(parameters, ramp_samples(), folder)
 
     codes = transistor_codes(header, netlist, folder, vdd)
     (folder / "ramp_codes.txt").write_text("".join(f"{code}\n" for code in codes))

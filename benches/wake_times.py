@@ -7,6 +7,21 @@ import numpy as np
 import adc_measure as measure
 
 
+def wake_codes(table, vdd, rising=False):
+    """(release of pd, sampling edges after it, codes at those edges) of a wake-up run."""
+    time = measure.column(table, "time")
+    releases = measure.crossings(time, measure.column(table, "v(pd)"), vdd / 2, False)
+    if len(releases) != 1:
+        raise measure.MeasureError(f"pd falls {len(releases)} times, where the bench releases it once")
+    release = releases[0]
+
+    edges = measure.crossings(time, measure.column(table, "v(clk)"), vdd / 2, rising)
+    edges = edges[edges > release]
+    if len(edges) < 4:
+        raise measure.MeasureError("fewer than four clock edges after the release")
+    return release, edges, measure.codes_at(table, edges, vdd)
+
+
 def work():
     parser = argparse.ArgumentParser()
     parser.add_argument("--file", default="wake.dat")
@@ -15,19 +30,9 @@ def work():
 
     folder, vdd = measure.run_folder(), measure.supply()
     table = measure.read_table(folder / options.file)
-    time = measure.column(table, "time")
-    releases = measure.crossings(time, measure.column(table, "v(pd)"), vdd / 2, False)
-    if len(releases) != 1:
-        raise measure.MeasureError(f"pd falls {len(releases)} times, where the bench releases it once")
-    release = releases[0]
-
-    edges = measure.crossings(time, measure.column(table, "v(clk)"), vdd / 2, options.edge == "rise")
-    edges = edges[edges > release]
-    if len(edges) < 4:
-        raise measure.MeasureError("fewer than four clock edges after the release")
-    codes = measure.codes_at(table, edges, vdd)
+    release, edges, codes = wake_codes(table, vdd, options.edge == "rise")
     settled, final = measure.settle_time(edges, codes)
-    first, lasting = measure.valid_rise(time, measure.column(table, "v(valid)"), vdd)
+    first, lasting = measure.valid_rise(measure.column(table, "time"), measure.column(table, "v(valid)"), vdd)
     if first < release:
         raise measure.MeasureError("data-valid is high before pd is released")
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import adc_measure as measure  # noqa: E402
+import wake_times  # noqa: E402
 
 SAMPLES = 128
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -95,16 +96,7 @@ def spectrum_dbfs(codes, cycles=TONE_CYCLES):
 def wake_trace(table, vdd):
     """Codes at each sampling edge and data-valid after the release of pd, times from the release."""
     time = measure.column(table, "time")
-    releases = measure.crossings(time, measure.column(table, "v(pd)"), vdd / 2, False)
-    if len(releases) != 1:
-        raise measure.MeasureError(f"pd falls {len(releases)} times, where the bench releases it once")
-    release = releases[0]
-
-    edges = measure.crossings(time, measure.column(table, "v(clk)"), vdd / 2, False)
-    edges = edges[edges > release]
-    if len(edges) < 4:
-        raise measure.MeasureError("fewer than four clock edges after the release")
-    codes = measure.codes_at(table, edges, vdd)
+    release, edges, codes = wake_times.wake_codes(table, vdd)
     settled, _ = measure.settle_time(edges, codes)
     _, lasting = measure.valid_rise(time, measure.column(table, "v(valid)"), vdd)
     after = time >= release

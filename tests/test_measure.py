@@ -12,20 +12,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import adc_measure as measure  # noqa: E402
 import ramp  # noqa: E402
+from waveforms import write_table  # noqa: E402
 
 VDD = 1.2
 PERIOD = 50e-9
 
 
 # SYNTHETIC WAVEFORMS
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:<16}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
 
 def converter_waveform(codes, valid_from=0, pd_until=None):
     """A clock, d[5:0] that change 2 ns after each rising edge, and valid, at 0.5 ns steps."""

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import plots  # noqa: E402
 from plots import measure  # noqa: E402
+from waveforms import write_table  # noqa: E402
 
 VDD = 1.2
 PERIOD = 50e-9
@@ -35,14 +36,6 @@ def wake_columns(release=100e-9, first_good_period=5, valid_from=600e-9, end=1.2
         columns[name] = np.where((code >> bit) & 1, VDD, 0.0)
     columns["v(valid)"] = np.where(time > valid_from, VDD, 0.0)
     return columns
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:<16}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def write_loop(path, dc_gain, first_pole, second_pole):
