@@ -501,3 +501,15 @@ logic leakage and 4.87 µA in all at ff_hot, with the hold slack at the fast cor
 +0.020 ns after the 0.1 ns clock uncertainty. ABC's area script gave more cells (143) and more
 leakage, and was not kept. Hold margin and leakage pull against each other here: every delay
 cell added for hold costs leakage at ff_hot.
+
+Two layouts drawn at once
+-------------------------
+
+The CI run of the stop that brought the feedback-trim fault failed the stage-1 configuration:
+signoff builds the two planted-fault copies side by side, and the fault's `make layout` stopped
+in the kit's PCell library with "No such file or directory: /tmp/via_stack_code_pre.py". The
+library writes each preprocessed PCell module under a fixed name in the temporary folder and
+deletes it after loading, so the second run deleted or missed the file of the first. It came
+back on this machine with the CI's environment on two cores, and not on eight. `layout/stage1.py`
+now loads the library in a temporary folder of its own; the five GDS files it draws are the same
+as before (KLayout's layout comparison, all five cells).

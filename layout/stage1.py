@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 PDK_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
@@ -184,7 +185,16 @@ class Item:
 # DEVICES
 class Kit:
     def __init__(self, layout):
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        # The kit's PCell library writes its preprocessed modules under fixed names in the
+        # temporary folder and deletes them after loading, so two layouts drawn at once (the
+        # planted-fault copies, built side by side) race for one file; each run loads it in a
+        # temporary folder of its own.
+        with tempfile.TemporaryDirectory(prefix="stage1-pycells-") as private:
+            tempfile.tempdir = private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+            finally:
+                tempfile.tempdir = None
 
         self.layout, self.made = layout, {}
 
