@@ -476,7 +476,9 @@ than the quarter LSB between a sample and the nearest transition, while the mode
 model is linear within a region between the two measured ends, and it gives stages 3 and 4 the
 stage-2 parameters, so a bow of the residue within a region or a difference between the later
 stages does not appear in it. The row allows one code, and a difference of two would need a
-transition error of more than 1.25 LSB.
+transition error of more than 1.25 LSB. In the CI run of 01995ff on 2026-12-23 the largest
+difference was 1 LSB at tt and ss_cold and 0 at ff_hot, and the model's near-Nyquist SNDR was
+37.43, 37.29 and 37.49 dB at tt, ss_cold and ff_hot.
 
 A planted slip in the feedback trim, seen by the model
 -------------------------------------------------------

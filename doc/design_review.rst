@@ -214,10 +214,11 @@ finding below came with its failing case. No limit was eased.
      - Blocks landing on a two-core machine
      - 180 CPU-minutes in all; faults aimed at opamp_ac and at DRC; the trapezoidal rule in
        mdac1 and cmp_offset, and a 0.5 ns largest step in the loop-gain transient. mdac1 (0.8 to
-       0.95 minute a run) and wakeup (6.5 to 6.7 minutes) stay above their shares and on the
+       1.14 minutes a run) and wakeup (6.8 to 7.0 minutes) stay above their shares and on the
        pending list
      - Run times from CI's run folders in the README: 140 CPU-minutes in the CI run of
-       2026-12-23
+       7aa31bd on 2026-12-23, and 165 with the model, the logic, the flow, the gate-level
+       logic and four faults in the CI run of 01995ff
    * - R26
      - Three flash comparators kick o4p and o4n together, and no row judges the mean shift
      - Margin of ramp_codes
@@ -229,3 +230,28 @@ finding below came with its failing case. No limit was eased.
      - Blocks residue_gain at a corner the specification allows
      - Kept as the corner ss_hot of the stage-1 rows; the settling repair holds there
      - stage1.toml, all rows at ss_hot on the extracted stage 1
+   * - R28
+     - The first pass of the stock flow gave 141 cells, with port buffers, drive-4 clock
+       buffers and 12 hold delay cells; in the pd bench at ff_hot the converter drew 5.23 µA
+       against 5 µA, and the logic 1.29 µA against its budget of 1 µA
+     - Blocks pd_current at ff_hot once the logic is gates
+     - No port buffers, drive-1 clock buffers and a 0.02 ns hold repair margin: 110 cells and
+       4.87 µA at ff_hot, with the fast-corner hold slack at +0.020 ns (design notes)
+     - pd at every corner with the routed netlist as transistors; the flow bench's hold rows
+   * - R29
+     - The model applies the stage-2 MDAC's parameters to stages 3 and 4 and is linear between
+       the two ends of each region, so a bow of the residue or a difference between the later
+       stages does not reach it
+     - Margin of model_agreement
+     - Accepted: at tt the model and the transistors differ by one code on six of the 128
+       samples, where a transition has moved by more than the quarter LSB between a sample and
+       its nearest transition; two codes would need a transition error above 1.25 LSB
+     - ramp at every corner prints model_error_lsb
+   * - R30
+     - Two planted-fault copies drawn side by side both load the kit's PCell library, which
+       writes and deletes fixed file names in the temporary folder; one build stopped on a
+       missing file and the fault was not counted as caught
+     - Blocks the stage-1 configuration in CI on two cores
+     - The layout script loads the library in a temporary folder of its own; the drawn GDS is
+       unchanged
+     - The stage-1 faults under the CI's environment on two cores, and the whole CI run

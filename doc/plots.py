@@ -157,7 +157,7 @@ def pyplot():
 
 
 def title(figure, name, run, source):
-    figure.suptitle(f"{name}\n{run}, {source}", x=0.01, ha="left", fontsize=8)
+    figure.suptitle(f"{name}\n{run}\n{source}", x=0.01, ha="left", fontsize=8)
 
 
 def save(plt, figure, path):

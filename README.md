@@ -17,18 +17,25 @@ clk ─► clkgen ─► phases      ibias,pd ─► bias ─► op-amp biases, 
 
 ## Results
 
-The tables below are `spec/table.md` of the two configurations in the CI run of commit 7aa31bd
-on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME, 29 minutes on eight cores):
-`signoff/selpa.toml` ended in SIGNOFF OPEN and `signoff/stage1.toml` in SIGNOFF PASS. Both
-planted faults were caught. Rows that are not met or not measured are on the list in
-`signoff/pending` with their reasons.
+The datasheet, `doc/datasheet.md`, gives the pins, timing, electrical table, power-down and
+wake-up sequence, curves and layout, each figure with the run it comes from.
+
+The tables below are `spec/table.md` of the two configurations in the CI run of commit 01995ff
+on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME, 36 minutes on eight cores):
+`signoff/selpa.toml` and `signoff/stage1.toml` both ended in SIGNOFF PASS, and all four planted
+faults were caught. Items that bind no row and are not met are on the list in `signoff/pending`
+with their reasons.
 
 Where the figures come from: the op-amp, the CMFB and stage 1 are drawn, and in every bench of
 both configurations they are simulated from their extracted layouts (stage 1 whole, and the
 op-amp and CMFB of stages 2 to 4). Every other block (clock generator, bias, ladder,
 comparators, bootstrapped switches and sub-DACs of stages 2 to 4, the flash) comes from its
-schematic, and so signoff words the status of the converter rows as "on the schematic". The
-stage-1 rows run on the three drawn cells alone.
+schematic, and so signoff words the status of the converter rows as "on the schematic". In the
+pd and power benches the logic is the routed netlist of the OpenROAD flow as kit transistors;
+in the other converter benches it is RTL in Icarus. The model rows come from the real-number
+model with its parameters measured at the corner by block runs; the logic and flow rows from
+Icarus and from the flow, which have no analog corner and are listed at tt. The stage-1 rows run
+on the three drawn cells alone.
 
 ### Converter (`signoff/selpa.toml`)
 
@@ -45,18 +52,18 @@ stage-1 rows run on the three drawn cells alone.
 | Wake-up: codes within 1 LSB of settled, after power-down is released | at most 1.5 | 0.1752 | us | tt | 0.1751 | 0.1752 | met on the schematic |
 | Wake-up: data-valid risen, after power-down is released | at most 1.5 | 0.9513 | us | tt | 0.9513 | 0.9513 | met on the schematic |
 | Wake-up: data-valid rises no earlier than the codes settle | at least 0 | 0.7761 | us | tt | 0.7761 | 0.7761 | met on the schematic |
-| Power-down supply current, clock stopped at the pin, bench bias and reference currents excluded | at most 5 | 3.9307 | uA | ff_hot | 0.51943 | 3.9307 | met on the schematic |
-| Active power while converting at 20 MS/s | at most 10 | 3.2085 | mW | tt | 3.2085 | 3.2085 | met on the schematic |
-| Real-number model against the transistors: largest code difference over the ramp | at most 1 |  | LSB |  |  |  | not measured |
-| SNDR, near-Nyquist coherent tone, worst corner (model) | at least 35 |  | dB |  |  |  | not measured (stretch) |
+| Power-down supply current, clock stopped at the pin, bench bias and reference currents excluded | at most 5 | 4.8702 | uA | ff_hot | 0.52124 | 4.8702 | met on the schematic |
+| Active power while converting at 20 MS/s | at most 10 | 3.2447 | mW | tt | 3.2447 | 3.2447 | met on the schematic |
+| Real-number model against the transistors: largest code difference over the ramp | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| SNDR, near-Nyquist coherent tone, worst corner (model) | at least 35 | 37.293 | dB | ss_cold | 37.293 | 37.487 | met on the schematic (stretch) |
 | SNDR, 128-sample coherent tone at typical (transistors) | at least 34 | 36.68 | dB | tt | 36.68 | 36.68 | met on the schematic (stretch) |
-| Self-checking bench of the logic around the model: failures | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Stock OpenROAD flow on sg13g2_stdcell: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Self-checking bench of the logic around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Stock OpenROAD flow on sg13g2_stdcell: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow library corner, 5% derate | at least 0 | 19.255 | ns | tt | 19.255 | 19.255 | met |
+| Hold slack at the slow library corner, 5% derate | at least 0 | 0.1849 | ns | tt | 0.1849 | 0.1849 | met |
+| Setup slack at the fast library corner, 5% derate | at least 0 | 19.637 | ns | tt | 19.637 | 19.637 | met |
+| Hold slack at the fast library corner, 5% derate | at least 0 | 0.0203 | ns | tt | 0.0203 | 0.0203 | met |
 
 ### Drawn stage 1 (`signoff/stage1.toml`)
 
@@ -71,7 +78,7 @@ reported and not bound, are 9951 µm² for the op-amp, 3258 µm² for the CMFB a
 stage 1 (151.6 × 306.5 µm); `doc/stage1_layout.png` shows stage 1, drawn by `layout/plot.py`.
 
 Beyond the rows, the mdac1 runs of the same CI run print the output CM at the end of each
-amplify phase and the settling error: settle_err_pct lies within -0.13 to +0.01 % at every
+amplify phase and the settling error: settle_err_pct lies within -0.13 to +0.003 % at every
 corner and seed, and the output CM reaches +25 mV at full swing, which is over the ±15 mV of the
 plan and stays on the pending list.
 
@@ -94,7 +101,8 @@ Dk in {-1, 0, +1} and the flash code F in 0..3. It appears 3 clock cycles after 
 ## Getting started
 
 The macro needs ngspice 45, Icarus Verilog, Yosys, KLayout with its Python module, Magic and
-Netgen (which signoff uses for extraction, DRC and LVS), Python 3 with NumPy and pytest, the IHP
+Netgen (which signoff uses for extraction, DRC and LVS), OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME` (platform ihp-sg13g2), Python 3 with NumPy, pytest and Matplotlib, the IHP
 SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure against
 the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the list in `signoff/pending`.
@@ -105,12 +113,20 @@ stage-1 picture:
     make layout
     $PYTHON_EXE layout/plot.py
 
-Run the whole converter on the 128-sample ramp at the typical corner, and print its codes
-(about 19 minutes on one core):
+Take the logic through the stock OpenROAD flow (about 50 s), and turn its routed netlist into
+kit transistors for the power-down and power benches:
+
+    make flow
+    make gates
+
+Run the whole converter on the 128-sample ramp at the typical corner, with the model's block
+runs and the model on the same samples first, and print its codes (about 20 minutes on one
+core):
 
     make ramp
 
-Run one bench at one corner while working, and the tests of the measurement code:
+Run one bench at one corner while working, and the tests of the measurement code, the model and
+the layout script:
 
     signoff sim signoff/selpa.toml mdac1 --corner tt
     make test
@@ -119,33 +135,47 @@ Run both configurations (the converter, and the drawn stage 1 with DRC, LVS and 
 
     make signoff
 
+Draw the datasheet's plots from the folder of a finished run, naming that run in the captions:
+
+    make datasheet PLOTS_FROM=build/signoff/selpa PLOTS_RUN="CI run of <commit> on <date>" PLOTS_OPTIONS=--model
+
 Run the shortest bench of each block at the four crossings of the plan, outside CI, from a
 configuration that the target writes under `build/`:
 
     make -j3 crossings
 
-`bash .ci/run` installs what it uses, builds the logic and the layout, runs the tests, then runs
-`signoff run` on each configuration in `signoff/` and prints `signoff/pending`, the list of
-everything not met or not built yet.
+`bash .ci/run` installs what it uses, builds the logic, the layout, the flow and the gate-level
+netlist, runs the tests, then runs `signoff run` on each configuration in `signoff/` and prints
+`signoff/pending`, the list of everything not met or not built yet.
 
 ## Benches
 
-Every bench is a plain ngspice deck or a Python command bench under `benches/`, run by
-`signoff` at the corners its rows name. The converter benches (ramp, sine, wakeup, pd and power)
-instantiate the whole macro of `spice/selpa_top.spice` through `benches/selpa_fixture.inc`, with
-the logic running as RTL in Icarus through d_cosim. They start from the power-down operating
-point.
+Every bench is a plain ngspice deck or a Python command bench under `benches/` (the logic's
+under `tests/logic/`, the flow's under `flow/`), run by `signoff` at the corners its rows name.
+The converter benches (ramp, sine, wakeup, pd and power) instantiate the whole macro through
+`benches/selpa_board.inc` and start from the power-down operating point. In ramp, sine and
+wakeup the logic runs as RTL in Icarus through d_cosim (`benches/selpa_fixture.inc`); in pd and
+power it is the routed netlist of the flow as sg13g2_stdcell transistors
+(`spice/selpa_top_gates.spice`), so that its leakage and switching are counted.
+
+The model's block runs (`benches/model_blocks.py`) measure its parameters at the bench's corner
+through the same cells: a stage run of the extracted stage 1 and the stage-2 MDAC with forced
+decisions, and the threshold search of the comparator bench. The ramp and model benches each
+run them afresh and keep no cache.
 
 | bench | what it runs | figures |
 |---|---|---|
-| ramp | 128-sample ramp, two samples a code, whole converter | missing_codes, backward_steps |
-| sine | 128-sample coherent tone of 61 cycles at -0.5 dBFS | sndr_db |
+| ramp | command: the model's block runs, the model on the 128-sample ramp, then the whole converter on the same ramp, two samples a code | missing_codes, backward_steps, model_error_lsb |
+| model | command: the model's block runs, then the model on a coherent tone of 509 cycles in 1024 samples, near Nyquist | sndr_db |
+| sine | 128-sample coherent tone of 61 cycles at -0.5 dBFS, whole converter | sndr_db |
 | wakeup | pd released as the clock starts, DC input at the centre of code 62 | settle_us, valid_us, valid_margin_us, final_code |
-| pd | pd high, clock held low | idd_ua |
-| power | converting a full-scale square wave, ten whole periods | p_mw |
+| pd | pd high, clock held low, gate-level logic | idd_ua |
+| power | converting a full-scale square wave, ten whole periods, gate-level logic | p_mw |
 | mdac1 | stage 1 with forced decisions, residues to ±0.6 V in each decision region, loaded by stage 2 and its comparators | gain (three regions), gain_mdac, settle_err_pct, out_cm_high_mv, out_cm_low_mv |
 | opamp_ac | command: a transient with the real phases sets the bias, then the loop gain of the amplify-phase MDAC, DM and CM, stage 1 and stages 2 to 4, built from the product's cells, with the extracted wiring of mdac1 read from `$SIGNOFF_NETLIST` | pm_dm_deg, pm_cm_deg, ugf_dm_mhz, ugf_cm_mhz, op_diff_mv, wire_sum_ff, wire_out_ff |
 | cmp_offset | command: threshold search of a stage and a flash comparator on the real ladder, behind the product's op-amp in its amplify-phase loop, one run a sample | stage_mv, flash_mv, stage_cm_mv, flash_cm_mv |
+| logic | command, no corner: the self-checking bench of the logic around the model in Icarus (random and edge inputs, ±700 mV overrange, pd raised and released at every clock phase) and the reset test | failures, reset_unknowns |
+| flow | command, no corner: the stock OpenROAD flow on the logic, with OpenSTA at the slow and fast libraries and a 5 % derate | violations, setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns |
 | bootsw | the stage-1 input switch onto its sampling capacitors, with the sub-DAC on the bottom plate in the other phase, phases from the clock generator (no row; run while designing and at the crossings) | stress_v, stress_over_vdd_v, ron_ohm, cb_min_v |
 | clkgen | the clock generator with the converter's gate loads on its phase and strobe lines (no row; run while designing and at the crossings) | nonoverlap_ns, decision_window_ns, lead_ns, strobe_after_sample_ns, phase_swing_v |
 
@@ -155,43 +185,56 @@ test bug:
 | patch | what it does | caught by |
 |---|---|---|
 | tests/faults/nulling_resistor_digit.patch | the op-amp's nulling resistors 1.2 µm long in place of 12 µm | pm_dm (selpa.toml), after `make layout` redraws the op-amp |
+| tests/faults/valid_early.patch | valid rises one clock cycle early after the release of pd | logic_bench (selpa.toml) |
 | tests/faults/array_gap_digit.patch | the spacing of the capacitor array in the layout script a digit short (0.26 µm in place of 2.6 µm) | DRC (stage1.toml) |
+| tests/faults/feedback_trim_decimal.patch | the stage-1 feedback units 3.5 % short in place of 0.35 %, which the model's block runs read as a stage-1 gain of 2.03 | stage1_gain (stage1.toml), on the mdac1 bench |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a file, `selpa_NAME` |
+| spice/ | one subcircuit a file, `selpa_NAME`, and the two tops: with the logic as RTL and as gates |
 | rtl/ | the logic and its d_cosim wrapper |
+| model/ | the real-number model of the converter, which drives `rtl/selpa_dig.sv`, and its run module |
+| flow/ | the OpenROAD flow's configuration, constraints and scripts, its bench, and the netlist-to-SPICE script |
 | layout/ | the KLayout script that draws the op-amp, the CMFB and stage 1, and the script of the layout picture |
 | benches/ | ngspice decks, command benches and the measurement code |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| tests/ | tests of the measurement code and the layout script, with inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes and the stage-1 layout picture |
+| tests/ | tests of the measurement code, the model and the layout script, with inputs in tests/cases/, the logic's self-checking bench and reset test in tests/logic/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet with its plots and their script, the design review table, the design notes and the stage-1 layout picture |
 
 ## Run times
 
-Each figure is the time of one run in the CI run of 2026-12-23, read from the times of the files
-in its run folder, with eight runs sharing the eight cores of the machine, so it is close to the
-time on one core.
+Each figure is the time of one run in the CI run of commit 01995ff on 2026-12-23, read from the
+times of the files in its run folder, with up to eight runs sharing the eight cores of the
+machine, so it is close to the time on one core. The ramp and model runs include their model
+block runs (1.2 to 1.5 minutes at each corner).
 
 | configuration | bench | runs | minutes a run at tt | minutes a run, other corners | CPU-minutes in all |
 |---|---|---|---|---|---|
-| selpa | ramp | 3 | 18.8 | 19.6 (ss_cold), 19.2 (ff_hot) | 57.6 |
-| selpa | sine | 1 | 19.5 | | 19.5 |
-| selpa | wakeup | 3 | 6.6 | 6.7 (ss_cold), 6.5 (ff_hot) | 19.8 |
-| selpa | mdac1 | 30 | 0.81 to 0.95, 10 seeds a corner, at tt, ss_cold and ff_hot | | 26.4 |
-| selpa | cmp_offset | 20 | 0.23 to 0.27 | | 5.1 |
-| selpa | power | 1 | 2.9 | | 2.9 |
-| selpa | pd | 3 | 0.7 | 0.8 (ss_cold), 0.8 (ff_hot) | 2.3 |
+| selpa | ramp | 3 | 21.1 | 21.9 (ss_cold), 21.2 (ff_hot) | 64.1 |
+| selpa | sine | 1 | 19.8 | | 19.8 |
+| selpa | wakeup | 3 | 6.8 | 7.0 (ss_cold), 6.9 (ff_hot) | 20.8 |
+| selpa | mdac1 | 30 | 0.80 to 0.97, 10 seeds a corner, at tt, ss_cold and ff_hot | | 27.0 |
+| selpa | power | 1 | 6.6 | | 6.6 |
+| selpa | cmp_offset | 20 | 0.23 to 0.25 | | 4.8 |
+| selpa | model | 3 | 1.35 | 1.25 (ss_cold), 1.48 (ff_hot) | 4.1 |
+| selpa | pd | 3 | 1.35 | 1.42 (ss_cold), 1.36 (ff_hot) | 4.1 |
 | selpa | opamp_ac | 3 | 0.3 | 0.3, 0.3 | 0.9 |
-| stage1 | mdac1 | 4 | 0.8 | 0.8 (ss_cold, ss_hot, ff_hot) | 3.3 |
-| stage1 | opamp_ac | 4 | 0.3 | 0.3 to 0.4 | 1.3 |
+| selpa | flow | 1 | 0.7 (no corner) | | 0.7 |
+| selpa | logic | 1 | under 0.1 (no corner) | | under 0.1 |
+| stage1 | mdac1 | 4 | 1.09 | 1.00 (ss_cold), 0.93 (ss_hot), 1.14 (ff_hot) | 4.2 |
+| stage1 | opamp_ac | 4 | 0.37 | 0.36 to 0.50 | 1.6 |
 
-Extraction, DRC and LVS of the three drawn cells took 10 s, and the two faults 25 s and 8 s.
-The whole CI run took 29 minutes on eight cores and 140 CPU-minutes (user time of `.ci/run`),
-within the plan's 180; on a two-core machine it would take about 75 minutes. Two benches stay
-above their shares of the plan and are on the pending list: mdac1 (0.8 to 0.95 minute a run
-against 0.5) and wakeup (6.5 to 6.7 minutes against 6). The time goes into the device models:
-the extracted layout gives one device a finger, so the drawn op-amp has 173 devices against its
-schematic's 39, and ngspice spends about 90 % of a run evaluating them (see the design notes).
+The install, the build and the tests before the sign-off took 50 s (from the start of
+`.ci/run` to the first run folder), of which the OpenROAD flow took 43 s and the tests 3 s. Extraction, DRC and LVS of the three drawn cells took 11 s. The planted faults
+took 25 s (nulling resistor, on opamp_ac), 1 s (valid early, on logic), 8 s (array gap, on DRC)
+and 59 s (feedback trim, on mdac1 at four corners side by side). The whole CI run took 36
+minutes on eight cores and 165 CPU-minutes (user and system time of `.ci/run`), within the
+plan's 180; on a two-core machine it would take about 85 minutes. mdac1 (0.80 to 1.14 minutes a
+run against 0.5, and so the feedback-trim fault's bench at about 1 minute) and wakeup (6.8 to
+7.0 minutes against 6) stay above their shares of the plan and are on the pending list. The
+time goes into the device models: the extracted layout gives one device a finger, so the drawn
+op-amp has 173 devices against its schematic's 39, and ngspice spends about 90 % of a run
+evaluating them (see the design notes). The power run has grown from 2.9 to 6.6 minutes with the
+logic's 110 cells as transistors.

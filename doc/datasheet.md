@@ -6,10 +6,11 @@ valid codes within 1.5 µs of waking. Four 1.5-bit stages with gain-compensated 
 are followed by a 2-bit flash, and a small block of SystemVerilog logic aligns the stage
 decisions, adds them into the output code and raises data-valid after wake-up.
 
-This draft gives the figures of the CI run of commit 7aa31bd on 2026-12-23. In that run the
-converter configuration (`signoff/selpa.toml`) ended in SIGNOFF OPEN and the drawn stage-1
-configuration (`signoff/stage1.toml`) in SIGNOFF PASS. Places marked TBD-MODEL wait for the
-real-number model, the logic bench and the OpenROAD flow.
+Every figure here comes from the CI run of commit 01995ff on 2026-12-23 (`bash .ci/run` on a
+clean clone with an empty HOME), unless its row names another run. In that run both the
+converter configuration (`signoff/selpa.toml`) and the drawn stage-1 configuration
+(`signoff/stage1.toml`) ended in SIGNOFF PASS, and all four planted faults were caught. The
+items that bind no row of the specification and are not met yet are under Known limitations.
 
 ## Pins
 
@@ -63,9 +64,13 @@ Every figure below comes from one of these kinds of simulation, named in the las
   from their extracted layouts, every other block (clock generator, bias, ladder, comparators,
   bootstrapped switches and sub-DACs of stages 2 to 4, flash) from its schematic, and the logic
   as RTL in Icarus. Signoff words these rows "met on the schematic".
+- *converter, gate-level logic*: as the converter, with the logic as the routed netlist of the
+  OpenROAD flow in sg13g2_stdcell transistors, so that its leakage and switching are counted.
 - *extracted*: the extracted layout of the drawn cells (stage 1, the op-amp and the CMFB), with
   the other cells of the bench from their schematics where the row says so.
-- *model*: the real-number model.
+- *model*: the real-number model `model/selpa_model.sv` driving the product's logic, with its
+  parameters measured at the corner by block runs of the extracted stage 1, the stage-2 MDAC and
+  the comparators' threshold search. It carries no noise term.
 
 The limits are the specification's, and a stretch row gates nothing.
 
@@ -84,28 +89,34 @@ The limits are the specification's, and a stretch row gates nothing.
 | wake-up, codes within 1 LSB of settled | after pd falls, tt, ss_cold, ff_hot | 0.175 µs | at most 1.5 µs | converter |
 | wake-up, valid risen | after pd falls, tt, ss_cold, ff_hot | 0.951 µs | at most 1.5 µs | converter |
 | wake-up, valid after the codes settle | tt, ss_cold, ff_hot | 0.776 µs | at least 0 | converter |
-| power-down supply current | clock stopped, ibias and reference currents excluded, tt, ss_cold, ff_hot | 0.88, 0.52, 3.93 µA | at most 5 µA | converter |
-| active power | 20 MS/s, full-scale square wave, tt | 3.21 mW | at most 10 mW | converter |
+| power-down supply current | clock stopped, ibias and reference currents excluded, tt, ss_cold, ff_hot | 0.90, 0.52, 4.87 µA | at most 5 µA | converter, gate-level logic |
+| active power | 20 MS/s, full-scale square wave, tt | 3.24 mW, of which 0.21 mW from vddd (clock generator and logic) | at most 10 mW | converter, gate-level logic |
 | SNDR, 128-sample tone of 61 cycles (9.53 MHz) at -0.5 dBFS | tt | 36.68 dB | at least 34 dB (stretch) | converter |
-| SNDR, near-Nyquist coherent tone | worst corner | TBD-MODEL | at least 35 dB (stretch) | model |
-| model against the transistors, largest code difference on the ramp (model_error_lsb) | tt, ss_cold, ff_hot | TBD-MODEL | at most 1 LSB | model and converter |
+| SNDR, coherent tone of 509 cycles in 1024 samples (9.94 MHz) | tt, ss_cold, ff_hot | 37.43, 37.29, 37.49 dB | at least 35 dB at the worst corner (stretch) | model |
+| model against the transistors, largest code difference on the 128-sample ramp | tt, ss_cold, ff_hot | 1, 1, 0 LSB | at most 1 LSB | model and converter |
 
 The loop-gain bench builds the amplify-phase MDAC from the product's cells around the extracted
-op-amp and CMFB, and adds the extracted capacitance of stage 1's summing and output nets. Note
-that the power-down current and the active power were run
-with the logic as RTL, so the leakage and switching of the standard cells are not counted yet.
+op-amp and CMFB, and adds the extracted capacitance of stage 1's summing and output nets. Of
+the power-down current at ff_hot, 2.12 µA flows from vddd, which feeds the clock generator and
+the logic; at tt it is 0.04 µA. The logic's 110 cells leak about 0.94 µA of it at ff_hot
+(design notes, section "Leakage of the gate-level logic at ff_hot").
 
 ## Logic
 
-| check | value | limit |
-|---|---|---|
-| self-checking bench around the model, failures | TBD-MODEL | 0 |
-| reset test in Icarus, outputs unknown after reset | TBD-MODEL | 0 |
-| OpenROAD flow on sg13g2_stdcell, routing and antenna violations | TBD-MODEL | 0 |
-| setup slack, slow library corner, 5 % derate | TBD-MODEL | at least 0 ns |
-| hold slack, slow library corner, 5 % derate | TBD-MODEL | at least 0 ns |
-| setup slack, fast library corner, 5 % derate | TBD-MODEL | at least 0 ns |
-| hold slack, fast library corner, 5 % derate | TBD-MODEL | at least 0 ns |
+The logic (`rtl/selpa_dig.sv`) is checked in Icarus around the model, and taken through the
+kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, sg13g2_stdcell) at a 50 ns clock with
+0.1 ns of clock uncertainty, timed by OpenSTA at the flow's slow and fast libraries with a 5 %
+derate. The routed block holds 110 cells.
+
+| check | value | limit | from |
+|---|---|---|---|
+| self-checking bench around the model (random and edge inputs, ±700 mV overrange, pd at every clock phase), failures | 0 of 17,424 checks | 0 | model and RTL in Icarus |
+| reset test, outputs unknown after pd | 0 | 0 | model and RTL in Icarus |
+| routing and antenna violations | 0 | 0 | OpenROAD flow |
+| setup slack, slow library | 19.25 ns | at least 0 ns | OpenSTA on the routed netlist |
+| hold slack, slow library | 0.185 ns | at least 0 ns | OpenSTA on the routed netlist |
+| setup slack, fast library | 19.64 ns | at least 0 ns | OpenSTA on the routed netlist |
+| hold slack, fast library | 0.020 ns | at least 0 ns | OpenSTA on the routed netlist |
 
 ## Power-down and wake-up
 
@@ -127,33 +138,32 @@ of code 62 (+571.875 mV) and runs 2.5 µs. A pipeline that had not woken would g
 
 ## Curves
 
-The figures below come from the CI run of commit 7aa31bd on 2026-12-23 and were drawn by
+The figures below come from the CI run of commit 01995ff on 2026-12-23 and were drawn by
 `doc/plots.py` from that run's signoff folder. They are regenerated with
 
-    make datasheet PLOTS_FROM=build/signoff/selpa PLOTS_RUN="CI run of <commit> on <date>"
-
-and `PLOTS_OPTIONS=--model` adds the model's ramp codes once the ramp bench writes them.
+    make datasheet PLOTS_FROM=build/signoff/selpa PLOTS_RUN="CI run of <commit> on <date>" PLOTS_OPTIONS=--model
 
 ![Ramp transfer](ramp_transfer.png)
 
 *Transfer on the 128-sample ramp at tt, ss_cold and ff_hot, on the converter (stage 1, op-amps
-and CMFBs extracted, other blocks schematic). CI run of 7aa31bd on 2026-12-23, drawn by
-`doc/plots.py`. The model's curve on the same ramp is TBD-MODEL.*
+and CMFBs extracted, other blocks schematic), with the model's codes on the same samples dashed.
+CI run of 01995ff on 2026-12-23, drawn by `doc/plots.py`.*
 
 ![Ramp code widths](ramp_steps.png)
 
-*Samples on each code against the two of an ideal converter, on the same ramp and converter. CI
-run of 7aa31bd on 2026-12-23, drawn by `doc/plots.py`.*
+*Samples on each code against the two of an ideal converter, on the same ramp, for the
+converter and the model. CI run of 01995ff on 2026-12-23, drawn by `doc/plots.py`.*
 
 The samples are 0.5 LSB apart, so this view resolves code widths to ±0.5 LSB only. ff_hot puts
 two samples on every code, and tt and ss_cold put one or three on 12 and 54 codes, which is
-within that resolution. A finer DNL needs a longer record, which is left to the model.
+within that resolution. A finer DNL needs a longer record; the model's near-Nyquist tone of 1024
+samples is the longest record run at every corner, and it gives its SNDR only.
 
 ![Spectrum of the tone](sine_spectrum.png)
 
 *Spectrum of the 128-sample tone at 9.53 MHz and tt, on the converter (stage 1, op-amps and
 CMFBs extracted, other blocks schematic), where 0 dBFS is a sine of 32 codes amplitude. CI run
-of 7aa31bd on 2026-12-23, drawn by `doc/plots.py`.*
+of 01995ff on 2026-12-23, drawn by `doc/plots.py`.*
 
 The tone reads -0.46 dBFS and the largest spur -47.0 dBFS (at 9.22 MHz), and the SNDR is
 36.68 dB.
@@ -161,14 +171,14 @@ The tone reads -0.46 dBFS and the largest spur -47.0 dBFS (at 9.22 MHz), and the
 ![Wake-up](wakeup.png)
 
 *Codes at each sampling edge and valid after the release of pd at tt, on the converter (stage 1,
-op-amps and CMFBs extracted, other blocks schematic). CI run of 7aa31bd on 2026-12-23, drawn by
+op-amps and CMFBs extracted, other blocks schematic). CI run of 01995ff on 2026-12-23, drawn by
 `doc/plots.py`.*
 
 ![Loop gain of the stage-1 op-amp](phase_margin.png)
 
 *Loop gain and phase of the stage-1 op-amp in the amplify-phase MDAC, DM and CM, at tt, ss_cold
 and ff_hot, with the margins and unity-gain frequencies in the legend. Extracted op-amp and CMFB
-in a schematic MDAC with the extracted stage-1 wiring. CI run of 7aa31bd on 2026-12-23, drawn by
+in a schematic MDAC with the extracted stage-1 wiring. CI run of 01995ff on 2026-12-23, drawn by
 `doc/plots.py`.*
 
 ## Layout
@@ -186,15 +196,16 @@ not drawn yet, so the area of the whole macro is not known.
 
 ![Stage-1 layout](stage1_layout.png)
 
-*Drawn layout of stage 1, written by `make layout` from the layout script of commit 216fa18,
-which is unchanged at 7aa31bd, and plotted by `layout/plot.py`.*
+*Drawn layout of stage 1, written by `make layout` from the layout script of commit 216fa18 and
+plotted by `layout/plot.py`. At 01995ff the script draws the same GDS (KLayout's layout
+comparison of all five cells); only the way it loads the kit's PCell library has changed.*
 
 ## Known limitations
 
 These stand on the pending list of the sign-off and bind no row of the specification.
 
 - The output common mode of the extracted stage 1 at the end of the amplify phase reaches +25 mV
-  against vcm at full swing (ss_cold, CI run of 7aa31bd on 2026-12-23), where the plan allows
+  against vcm at full swing (ss_cold, CI run of 01995ff on 2026-12-23), where the plan allows
   ±15 mV. About 5 mV of it is the output stage's drain conductance, and the rest is not traced
   yet.
 - The largest voltage across two terminals of a bootstrapped-switch device is 1.348 V at ff_hot,
