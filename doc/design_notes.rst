@@ -303,8 +303,40 @@ gate at vdd plus the input sat against a grounded bulk (1.9 V). A device now tie
 plate to the input as phi rises, the gate is discharged into the bottom plate, and the main
 device sits in an isolated p-well on the bottom plate. The largest voltage across two terminals
 of any device is now 1.235 V at tt, 1.126 V at ss_cold and 1.348 V at ff_hot, 28 to 46 mV above
-vdd during the phase edges, because the phase lines themselves overshoot the rails there. The
-on-resistance at 0.8 V is 78 Ω at tt and 99 Ω at ss_cold.
+vdd during the phase edges. The on-resistance at 0.8 V is 78 Ω at tt and 99 Ω at ss_cold.
+
+A later look with every node of the clock generator and the switch saved (bootsw bench, tt,
+ss_cold and ff_hot, 2026-12-23) found five sources of the excess, given here in mV above vdd
+(or below vss) at tt / ss_cold / ff_hot:
+
+- phi1 at its falling edge, +35 / +46 / +28, and phi1b at its falling edge, +19 / +30 / +15.
+  The last stage's gate-drain charge reaches the line while the predriver node moves and
+  neither driver holds it. The rising edges dip below vss by the same mechanism.
+- gp at turn-on, +29 / +36 / +21. As phi1 rises, XMgpv's channel charge and XMgpk's overlap
+  go onto gp before XMgpk pulls it down.
+- ct against g at turn-on, +19 / +41 / +20. XMinh lifts cb and ct with it while g is cut from
+  cb and not yet joined to ct.
+- g and cb during hold, +12 / +14 / +12. The bench's 0.6 V input step in hold couples through
+  XMsw's junctions into the p-well on cb, which is held only through XMcb and XMgx.
+
+So perfect phase lines would still leave the switch above vdd. We made three attempts:
+
+- A 30 fF capacitor from each complement's predriver to the phase line, which takes back part
+  of the gate-drain charge, because the predriver of the complement moves the other way
+  (about 40 ps earlier). The phase lines fell to +18 / +23 / +15 mV over vdd, and stress_v to
+  1.228 / 1.122 / 1.341 V (+28 / +42 / +21 mV), with the clock timing within 30 ps. The
+  switch's own nodes then set the figure.
+- 60 fF capacitors, XMgpp 2 µm and XMinh 0.5 µm. The phase lines came within 10 mV of the
+  rails, but with the weaker XMinh cb fell to -49 / -59 / -44 mV at turn-on, so stress_v rose to
+  +49 / +59 / +44 mV over vdd.
+- 60 fF capacitors, XMgpp 2 µm, XMgpk 0.5 µm and XMcb 4 µm. gp and ct-g improved, but the
+  stronger XMcb pulls cb down at the start of hold faster than XMgx can take g with it, and g-cb
+  reached +116 mV over vdd at ss_cold.
+
+None met the target, and none is kept: the first gains 4 to 7 mV and changes the timing of
+every phase line in every converter bench. The turn-on race (g held until XMtop conducts) and
+the hold-phase coupling into the well need a change of topology rather than sizes, and the item
+stays on the pending list.
 
 Clock drivers split into fingers
 --------------------------------

@@ -36,8 +36,8 @@ XMcxr xr clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * These channels vanish as clk rises and return a charge that also grows with the gate level.
 * Sized in cmp_offset at tt, ss_cold and ff_hot, and on the threshold gates too, because the
 * ladder taps took the same kick.
-XMkp clk inp clk vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMkn clk inn clk vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMkp clk inp clk vss sg13_lv_nmos w=2.25u l=0.5u as=0.765p ad=0.765p ps=5.18u pd=5.18u ; 1.5x the tap side, as the op-amp output holds its kick longer than a decoupled tap
+XMkn clk inn clk vss sg13_lv_nmos w=2.25u l=0.5u as=0.765p ad=0.765p ps=5.18u pd=5.18u
 XMkrp clk refp clk vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMkrn clk refn clk vss sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
