@@ -2,6 +2,11 @@
 .include ../spice/selpa_top_gates.spice
 .include selpa_board.inc
 
+* The routed logic's output edges made the trapezoidal rule ring on d5 until the time step fell
+* below its floor (tt, once the comparators' kick compensation had moved the decisions), so this
+* run takes gear.
+.option method=gear
+
 * MACRO
 * The logic is the flow's gate-level netlist in the kit's transistors (make gates), so that its
 * leakage and switching are counted.

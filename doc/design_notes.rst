@@ -547,3 +547,44 @@ deletes it after loading, so the second run deleted or missed the file of the fi
 back on this machine with the CI's environment on two cores, and not on eight. `layout/stage1.py`
 now loads the library in a temporary folder of its own; the five GDS files it draws are the same
 as before (KLayout's layout comparison, all five cells).
+
+Comparator kick at the slow corners
+-----------------------------------
+
+The crossings run listed the comparators' nominal offset at ss, 1.08 V, -40 C with fast
+passives as +14 mV at the stage threshold and +32 mV at the outer flash threshold, against
++1 mV at ss_cold. The ss_cold figure was wrong for the committed circuits. Rerun on the same
+tree, cmp_offset gave +6.9 / +9.4 mV (stage / flash) at tt, +10.6 / +29.3 mV at ss_cold,
++5.0 / +6.3 mV at ff_hot and +14.9 / +35.2 mV at the crossing (nominal seed, `signoff sim`
+runs of 2026-12-23, comparator, ladder and bias from their schematics, op-amp and CMFB
+extracted). So the crossing adds only 4 to 6 mV to a shift that every slow corner shows.
+
+The shift is the comparators' kick on the op-amp output. With the comparators fed from ideal
+copies of the op-amp outputs the offsets fell to +1.5 / +2.0 mV at ss_cold and +1.6 / +2.7 mV at
+the crossing, while copying the ladder taps changed little. As the tail falls at the strobe,
+the input channels draw charge, more from the higher gate, and the op-amp output shrinks by
+about 8 mV (stage) and 24 mV (flash) within the decision window at ss_cold, while its common
+mode drops by 10 to 12 mV against the taps on their decoupling. At the cold corners the gates at
+350 mV hardly conduct, so the threshold also follows that common-mode step. Fast passives add a
+few mV through the comparators' source resistors (less degeneration) and the bias (vcmx 35 mV
+lower, which leaves the op-amp's tail less headroom to recover). The ladder's resistance and the
+strobe timing play no part.
+
+We made three attempts:
+
+- The compensation devices on the signal gates 1.5 times those on the threshold gates
+  (2.25 µm against 1.5 µm), because the op-amp output holds its kick longer than a decoupled
+  tap. The offsets became +4.6 / +2.0 mV at tt, +8.1 / +17.3 mV at ss_cold, +0.1 / -5.4 mV
+  at ff_hot and +10.1 / +21.2 mV at the crossing, smaller at every corner. The 20-seed sigma at
+  tt was 8.04 / 6.22 mV, pm_dm fell by 0.27 degrees at most and the stage-1 gains moved by
+  6e-5 at most. This change is kept. 3 µm overshot at ff_hot (-14.9 mV flash).
+- On top of it, the comparators' source resistors at 2.5 kΩ. ff_hot's flash offset went to
+  -7.7 mV and the decision would slow, so it was not kept.
+- The vcmx lift resistor 10 % longer. It gained 0.3 to 1.2 mV and touches every op-amp, so it
+  was not kept.
+
+The remaining shift costs little. The flash sits behind four stages of gain 2, so +21 mV there
+is 1.3 mV (0.07 LSB) at the converter's input, and a stage threshold off by 10 mV uses less than
+a tenth of the 1.5-bit stage's redundancy. The model takes the thresholds as they sit in the
+converter, so the ramp's model_agreement sees them too. The item stays on the pending list with
+these figures.

@@ -255,3 +255,11 @@ finding below came with its failing case. No limit was eased.
      - The layout script loads the library in a temporary folder of its own; the drawn GDS is
        unchanged
      - The stage-1 faults under the CI's environment on two cores, and the whole CI run
+   * - R31
+     - The comparators' kick on the op-amp output shifted their nominal thresholds by +10.6 and
+       +29.3 mV (stage, outer flash) at ss_cold and +14.9 and +35.2 mV at ss, 1.08 V, -40 C
+       with fast passives, where an earlier record said +1 mV at ss_cold
+     - Margin of the flash transitions; 0.1 LSB at the input at most
+     - Kick compensation on the signal gates 1.5 times that on the threshold gates; the
+       remaining shift stays on the pending list with three attempts (design notes)
+     - cmp_offset at every corner and at the crossing; the model's thresholds and the ramp
