@@ -2,9 +2,8 @@
 .include ../spice/selpa_top_gates.spice
 .include selpa_board.inc
 
-* The routed logic's output edges made the trapezoidal rule ring on d5 until the time step fell
-* below its floor (tt, once the comparators' kick compensation had moved the decisions), so this
-* run takes gear.
+* With the trapezoidal rule the run stopped on a time step too small at d5, the routed logic's
+* output (tt, after the comparators' kick compensation changed), so this run takes gear.
 .option method=gear
 
 * MACRO

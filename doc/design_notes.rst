@@ -497,7 +497,9 @@ model benches measure them at their own corner before they use the model:
 At tt the stage-1 gains are 1.9994 in every region and its outer regions are offset by -3.3 and
 +3.3 mV, which is the drop of the reference path through the sub-DAC. The stage-2 MDAC has gains
 of 2.005 to 2.008, its settling error is below 0.01 % and that of stage 1 -0.03 %. The stage
-threshold sits +6.9 mV and the outer flash threshold +9.4 mV from nominal.
+threshold sat +6.9 mV and the outer flash threshold +9.4 mV from nominal, and +4.6 and +2.0 mV
+once the comparators' kick compensation was widened (see "Comparator kick at the slow
+corners").
 
 Model against the transistors on the ramp
 -----------------------------------------
@@ -588,3 +590,14 @@ is 1.3 mV (0.07 LSB) at the converter's input, and a stage threshold off by 10 m
 a tenth of the 1.5-bit stage's redundancy. The model takes the thresholds as they sit in the
 converter, so the ramp's model_agreement sees them too. The item stays on the pending list with
 these figures.
+
+Power run stopped on a time step
+--------------------------------
+
+After the comparator change the power run at tt stopped at 886 ns with "Timestep too small"
+on d5, the logic's output, in the CI run of d82e145. The run used the trapezoidal rule shared
+by the converter benches, with the routed logic as transistors, and the same run before the
+change had passed. We did not trace the failing edge further. The trapezoidal rule is prone to
+ring at sharp edges while gear damps them, so the power deck now takes gear. It gave 3.243 mW at
+tt against 3.245 mW with the trapezoidal rule before the change, in 9.4 minutes (`signoff sim`,
+2026-12-23). The wake-up, ramp and sine runs keep the trapezoidal rule, and their logic is RTL.

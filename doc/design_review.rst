@@ -218,7 +218,8 @@ finding below came with its failing case. No limit was eased.
        pending list
      - Run times from CI's run folders in the README: 140 CPU-minutes in the CI run of
        7aa31bd on 2026-12-23, and 165 with the model, the logic, the flow, the gate-level
-       logic and four faults in the CI run of 01995ff
+       logic and four faults in the CI run of 01995ff; 200 in the CI run of cc7dbe6 on a slower
+       machine, on the pending list
    * - R26
      - Three flash comparators kick o4p and o4n together, and no row judges the mean shift
      - Margin of ramp_codes

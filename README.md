@@ -20,8 +20,8 @@ clk ─► clkgen ─► phases      ibias,pd ─► bias ─► op-amp biases, 
 The datasheet, `doc/datasheet.md`, gives the pins, timing, electrical table, power-down and
 wake-up sequence, curves and layout, each figure with the run it comes from.
 
-The tables below are `spec/table.md` of the two configurations in the CI run of commit 01995ff
-on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME, 36 minutes on eight cores):
+The tables below are `spec/table.md` of the two configurations in the CI run of commit cc7dbe6
+on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME, 44 minutes on eight cores):
 `signoff/selpa.toml` and `signoff/stage1.toml` both ended in SIGNOFF PASS, and all four planted
 faults were caught. Items that bind no row and are not met are on the list in `signoff/pending`
 with their reasons.
@@ -44,19 +44,19 @@ on the three drawn cells alone.
 | Whole converter, 128-sample ramp at typical: codes missing | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | 128-sample ramp, stage 1 extracted: codes missing of 64 | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | 128-sample ramp, stage 1 extracted: steps backward | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Stage-1 residue gain, stage 1 extracted, fixed-seed mismatch run | at least 1.98, at most 2.02 | 1.9991 |  | ss_cold sample 1 | 1.9991 | 2.0008 | met on the schematic |
-| Comparator offset sigma, stage threshold (+-150 mV), untrimmed, kickback included | at most 12 | 8.2649 | mV | tt, sigma of 20 samples | 8.2649 | 8.2649 | met on the schematic |
-| Comparator offset sigma, outer flash threshold (+-300 mV), untrimmed, kickback included | at most 12 | 6.4961 | mV | tt, sigma of 20 samples | 6.4961 | 6.4961 | met on the schematic |
-| Op-amp differential phase margin, loaded by the amplify-phase MDAC, stage 1 extracted | at least 55 | 67.173 | deg | ff_hot | 67.173 | 86.929 | met on the schematic |
-| Op-amp common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 89.951 | deg | ss_cold | 89.951 | 97.766 | met on the schematic |
+| Stage-1 residue gain, stage 1 extracted, fixed-seed mismatch run | at least 1.98, at most 2.02 | 1.999 |  | ff_hot sample 7 | 1.999 | 2.0008 | met on the schematic |
+| Comparator offset sigma, stage threshold (+-150 mV), untrimmed, kickback included | at most 12 | 8.0366 | mV | tt, sigma of 20 samples | 8.0366 | 8.0366 | met on the schematic |
+| Comparator offset sigma, outer flash threshold (+-300 mV), untrimmed, kickback included | at most 12 | 6.2204 | mV | tt, sigma of 20 samples | 6.2204 | 6.2204 | met on the schematic |
+| Op-amp differential phase margin, loaded by the amplify-phase MDAC, stage 1 extracted | at least 55 | 66.937 | deg | ff_hot | 66.937 | 86.617 | met on the schematic |
+| Op-amp common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 89.897 | deg | ss_cold | 89.897 | 97.714 | met on the schematic |
 | Wake-up: codes within 1 LSB of settled, after power-down is released | at most 1.5 | 0.1752 | us | tt | 0.1751 | 0.1752 | met on the schematic |
 | Wake-up: data-valid risen, after power-down is released | at most 1.5 | 0.9513 | us | tt | 0.9513 | 0.9513 | met on the schematic |
-| Wake-up: data-valid rises no earlier than the codes settle | at least 0 | 0.7761 | us | tt | 0.7761 | 0.7761 | met on the schematic |
-| Power-down supply current, clock stopped at the pin, bench bias and reference currents excluded | at most 5 | 4.8702 | uA | ff_hot | 0.52124 | 4.8702 | met on the schematic |
-| Active power while converting at 20 MS/s | at most 10 | 3.2447 | mW | tt | 3.2447 | 3.2447 | met on the schematic |
+| Wake-up: data-valid rises no earlier than the codes settle | at least 0 | 0.7761 | us | tt | 0.7761 | 0.7762 | met on the schematic |
+| Power-down supply current, clock stopped at the pin, bench bias and reference currents excluded | at most 5 | 4.8715 | uA | ff_hot | 0.52126 | 4.8715 | met on the schematic |
+| Active power while converting at 20 MS/s | at most 10 | 3.2428 | mW | tt | 3.2428 | 3.2428 | met on the schematic |
 | Real-number model against the transistors: largest code difference over the ramp | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| SNDR, near-Nyquist coherent tone, worst corner (model) | at least 35 | 37.293 | dB | ss_cold | 37.293 | 37.487 | met on the schematic (stretch) |
-| SNDR, 128-sample coherent tone at typical (transistors) | at least 34 | 36.68 | dB | tt | 36.68 | 36.68 | met on the schematic (stretch) |
+| SNDR, near-Nyquist coherent tone, worst corner (model) | at least 35 | 37.324 | dB | ss_cold | 37.324 | 37.492 | met on the schematic (stretch) |
+| SNDR, 128-sample coherent tone at typical (transistors) | at least 34 | 36.662 | dB | tt | 36.662 | 36.662 | met on the schematic (stretch) |
 | Self-checking bench of the logic around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow on sg13g2_stdcell: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -70,15 +70,15 @@ on the three drawn cells alone.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Stage-1 residue gain of the extracted MDAC, in each decision region | at least 1.98, at most 2.02 | 1.9992 |  | ss_hot | 1.9992 | 2.0001 | met |
-| Extracted op-amp: differential phase margin, loaded by the amplify-phase MDAC | at least 55 | 67.173 | deg | ff_hot | 67.173 | 86.929 | met |
-| Extracted op-amp and CMFB: common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 89.951 | deg | ss_cold | 89.951 | 97.766 | met |
+| Extracted op-amp: differential phase margin, loaded by the amplify-phase MDAC | at least 55 | 66.937 | deg | ff_hot | 66.937 | 86.617 | met |
+| Extracted op-amp and CMFB: common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 89.897 | deg | ss_cold | 89.897 | 97.714 | met |
 
 DRC shows no error and LVS matches on selpa_ota, selpa_sccmfb and selpa_mdac1. The cell areas,
 reported and not bound, are 9951 µm² for the op-amp, 3258 µm² for the CMFB and 46327 µm² for
 stage 1 (151.6 × 306.5 µm); `doc/stage1_layout.png` shows stage 1, drawn by `layout/plot.py`.
 
 Beyond the rows, the mdac1 runs of the same CI run print the output CM at the end of each
-amplify phase and the settling error: settle_err_pct lies within -0.13 to +0.003 % at every
+amplify phase and the settling error: settle_err_pct lies within -0.12 to +0.02 % at every
 corner and seed, and the output CM reaches +25 mV at full swing, which is over the ±15 mV of the
 plan and stays on the pending list.
 
@@ -205,36 +205,41 @@ test bug:
 
 ## Run times
 
-Each figure is the time of one run in the CI run of commit 01995ff on 2026-12-23, read from the
+Each figure is the time of one run in the CI run of commit cc7dbe6 on 2026-12-23, read from the
 times of the files in its run folder, with up to eight runs sharing the eight cores of the
 machine, so it is close to the time on one core. The ramp and model runs include their model
-block runs (1.2 to 1.5 minutes at each corner).
+block runs (1.5 to 1.7 minutes at each corner).
 
 | configuration | bench | runs | minutes a run at tt | minutes a run, other corners | CPU-minutes in all |
 |---|---|---|---|---|---|
-| selpa | ramp | 3 | 21.1 | 21.9 (ss_cold), 21.2 (ff_hot) | 64.1 |
-| selpa | sine | 1 | 19.8 | | 19.8 |
-| selpa | wakeup | 3 | 6.8 | 7.0 (ss_cold), 6.9 (ff_hot) | 20.8 |
-| selpa | mdac1 | 30 | 0.80 to 0.97, 10 seeds a corner, at tt, ss_cold and ff_hot | | 27.0 |
-| selpa | power | 1 | 6.6 | | 6.6 |
-| selpa | cmp_offset | 20 | 0.23 to 0.25 | | 4.8 |
-| selpa | model | 3 | 1.35 | 1.25 (ss_cold), 1.48 (ff_hot) | 4.1 |
-| selpa | pd | 3 | 1.35 | 1.42 (ss_cold), 1.36 (ff_hot) | 4.1 |
-| selpa | opamp_ac | 3 | 0.3 | 0.3, 0.3 | 0.9 |
-| selpa | flow | 1 | 0.7 (no corner) | | 0.7 |
+| selpa | ramp | 3 | 25.5 | 26.3 (ss_cold), 25.9 (ff_hot) | 77.6 |
+| selpa | sine | 1 | 24.4 | | 24.4 |
+| selpa | wakeup | 3 | 8.1 | 8.1 (ss_cold), 8.2 (ff_hot) | 24.3 |
+| selpa | mdac1 | 30 | 0.92 to 1.17, 10 seeds a corner, at tt, ss_cold and ff_hot | | 31.6 |
+| selpa | power | 1 | 9.7 | | 9.7 |
+| selpa | cmp_offset | 20 | 0.26 to 0.35 | | 6.0 |
+| selpa | pd | 3 | 1.9 | 1.8 (ss_cold), 2.0 (ff_hot) | 5.7 |
+| selpa | model | 3 | 1.5 | 1.5 (ss_cold), 1.7 (ff_hot) | 4.7 |
+| selpa | opamp_ac | 3 | 0.34 | 0.35, 0.33 | 1.0 |
+| selpa | flow | 1 | 0.9 (no corner) | | 0.9 |
 | selpa | logic | 1 | under 0.1 (no corner) | | under 0.1 |
-| stage1 | mdac1 | 4 | 1.09 | 1.00 (ss_cold), 0.93 (ss_hot), 1.14 (ff_hot) | 4.2 |
-| stage1 | opamp_ac | 4 | 0.37 | 0.36 to 0.50 | 1.6 |
+| stage1 | mdac1 | 4 | 1.17 | 1.19 (ss_cold), 1.00 (ss_hot), 1.08 (ff_hot) | 4.4 |
+| stage1 | opamp_ac | 4 | 0.42 | 0.39 to 0.52 | 1.7 |
 
-The install, the build and the tests before the sign-off took 50 s (from the start of
-`.ci/run` to the first run folder), of which the OpenROAD flow took 43 s and the tests 3 s. Extraction, DRC and LVS of the three drawn cells took 11 s. The planted faults
-took 25 s (nulling resistor, on opamp_ac), 1 s (valid early, on logic), 8 s (array gap, on DRC)
-and 59 s (feedback trim, on mdac1 at four corners side by side). The whole CI run took 36
-minutes on eight cores and 165 CPU-minutes (user and system time of `.ci/run`), within the
-plan's 180; on a two-core machine it would take about 85 minutes. mdac1 (0.80 to 1.14 minutes a
-run against 0.5, and so the feedback-trim fault's bench at about 1 minute) and wakeup (6.8 to
-7.0 minutes against 6) stay above their shares of the plan and are on the pending list. The
+Extraction, DRC and LVS of the three drawn cells took 12 s. The planted faults took 29 s in the
+converter configuration (nulling resistor on opamp_ac, valid early on logic) and 80 s in the
+stage-1 configuration (array gap on DRC, feedback trim on mdac1 at four corners side by side).
+The whole CI run took 44 minutes on eight cores and 200 CPU-minutes (user and system time of
+`.ci/run`), over the plan's 180; on a two-core machine it would take about 100 minutes.
+
+The machine was slower in this run than in the CI run of 01995ff three hours earlier, which had
+the same decks except the comparator's two kick devices and the power run's integration method:
+there the whole run took 165 CPU-minutes, the ramp 21 minutes a corner, mdac1 0.80 to 0.97
+minute and cmp_offset 0.23 to 0.25 minute a run, and cmp_offset at tt alone took 26 s on this
+machine afterwards with either comparator. The run times therefore move by up to half with the
+machine. mdac1 (above 0.5 minute a run, and so the feedback-trim fault's bench at about 1
+minute), wakeup (above 6 minutes) and the CPU-minutes of this run are on the pending list. The
 time goes into the device models: the extracted layout gives one device a finger, so the drawn
 op-amp has 173 devices against its schematic's 39, and ngspice spends about 90 % of a run
-evaluating them (see the design notes). The power run has grown from 2.9 to 6.6 minutes with the
-logic's 110 cells as transistors.
+evaluating them (see the design notes). The power run takes gear and the logic's 110 cells as
+transistors, and has grown from 2.9 minutes (RTL, trapezoidal rule) to 9.7.

@@ -6,7 +6,7 @@ valid codes within 1.5 µs of waking. Four 1.5-bit stages with gain-compensated 
 are followed by a 2-bit flash, and a small block of SystemVerilog logic aligns the stage
 decisions, adds them into the output code and raises data-valid after wake-up.
 
-Every figure here comes from the CI run of commit 01995ff on 2026-12-23 (`bash .ci/run` on a
+Every figure here comes from the CI run of commit cc7dbe6 on 2026-12-23 (`bash .ci/run` on a
 clean clone with an empty HOME), unless its row names another run. In that run both the
 converter configuration (`signoff/selpa.toml`) and the drawn stage-1 configuration
 (`signoff/stage1.toml`) ended in SIGNOFF PASS, and all four planted faults were caught. The
@@ -78,21 +78,21 @@ The limits are the specification's, and a stretch row gates nothing.
 |---|---|---|---|---|
 | missing codes, 128-sample ramp | tt, ss_cold, ff_hot | 0 | at most 0 | converter |
 | backward steps, same ramp | tt, ss_cold, ff_hot | 0 | at most 0 | converter |
-| stage-1 residue gain | tt, ss_cold, ff_hot, 10 mismatch seeds each, loaded by stage 2 | 1.9991 to 2.0008 | 1.98 to 2.02 | extracted stage 1, stage 2 as in the converter |
+| stage-1 residue gain | tt, ss_cold, ff_hot, 10 mismatch seeds each, loaded by stage 2 | 1.9990 to 2.0008 | 1.98 to 2.02 | extracted stage 1, stage 2 as in the converter |
 | stage-1 residue gain, each decision region | tt, ss_cold, ss_hot, ff_hot | 1.9992 to 2.0001 | 1.98 to 2.02 | extracted stage 1 |
-| comparator offset sigma, stage threshold (±150 mV) | tt, 20 seeds, untrimmed, kickback included | 8.26 mV | at most 12 mV | schematic comparator and ladder, extracted op-amp and CMFB |
-| comparator offset sigma, outer flash threshold (±300 mV) | tt, 20 seeds, untrimmed, kickback included | 6.50 mV | at most 12 mV | schematic comparator and ladder, extracted op-amp and CMFB |
-| op-amp DM phase margin, stage 1 | tt, ss_cold, ff_hot | 68.7, 74.0, 67.2 deg | at least 55 deg | extracted op-amp and CMFB |
-| op-amp DM phase margin, stages 2 to 4 | tt, ss_cold, ff_hot | 78.1, 86.9, 75.2 deg | at least 55 deg | extracted op-amp and CMFB |
-| CM loop phase margin, stage 1 | tt, ss_cold, ff_hot | 96.4, 90.0, 94.9 deg | at least 55 deg | extracted op-amp and CMFB |
-| CM loop phase margin, stages 2 to 4 | tt, ss_cold, ff_hot | 97.8, 91.8, 96.3 deg | at least 55 deg | extracted op-amp and CMFB |
+| comparator offset sigma, stage threshold (±150 mV) | tt, 20 seeds, untrimmed, kickback included | 8.04 mV | at most 12 mV | schematic comparator and ladder, extracted op-amp and CMFB |
+| comparator offset sigma, outer flash threshold (±300 mV) | tt, 20 seeds, untrimmed, kickback included | 6.22 mV | at most 12 mV | schematic comparator and ladder, extracted op-amp and CMFB |
+| op-amp DM phase margin, stage 1 | tt, ss_cold, ff_hot | 68.4, 73.8, 66.9 deg | at least 55 deg | extracted op-amp and CMFB |
+| op-amp DM phase margin, stages 2 to 4 | tt, ss_cold, ff_hot | 77.8, 86.6, 75.0 deg | at least 55 deg | extracted op-amp and CMFB |
+| CM loop phase margin, stage 1 | tt, ss_cold, ff_hot | 96.3, 89.9, 94.9 deg | at least 55 deg | extracted op-amp and CMFB |
+| CM loop phase margin, stages 2 to 4 | tt, ss_cold, ff_hot | 97.7, 91.8, 96.2 deg | at least 55 deg | extracted op-amp and CMFB |
 | wake-up, codes within 1 LSB of settled | after pd falls, tt, ss_cold, ff_hot | 0.175 µs | at most 1.5 µs | converter |
 | wake-up, valid risen | after pd falls, tt, ss_cold, ff_hot | 0.951 µs | at most 1.5 µs | converter |
 | wake-up, valid after the codes settle | tt, ss_cold, ff_hot | 0.776 µs | at least 0 | converter |
 | power-down supply current | clock stopped, ibias and reference currents excluded, tt, ss_cold, ff_hot | 0.90, 0.52, 4.87 µA | at most 5 µA | converter, gate-level logic |
 | active power | 20 MS/s, full-scale square wave, tt | 3.24 mW, of which 0.21 mW from vddd (clock generator and logic) | at most 10 mW | converter, gate-level logic |
-| SNDR, 128-sample tone of 61 cycles (9.53 MHz) at -0.5 dBFS | tt | 36.68 dB | at least 34 dB (stretch) | converter |
-| SNDR, coherent tone of 509 cycles in 1024 samples (9.94 MHz) | tt, ss_cold, ff_hot | 37.43, 37.29, 37.49 dB | at least 35 dB at the worst corner (stretch) | model |
+| SNDR, 128-sample tone of 61 cycles (9.53 MHz) at -0.5 dBFS | tt | 36.66 dB | at least 34 dB (stretch) | converter |
+| SNDR, coherent tone of 509 cycles in 1024 samples (9.94 MHz) | tt, ss_cold, ff_hot | 37.46, 37.32, 37.49 dB | at least 35 dB at the worst corner (stretch) | model |
 | model against the transistors, largest code difference on the 128-sample ramp | tt, ss_cold, ff_hot | 1, 1, 0 LSB | at most 1 LSB | model and converter |
 
 The loop-gain bench builds the amplify-phase MDAC from the product's cells around the extracted
@@ -138,7 +138,7 @@ of code 62 (+571.875 mV) and runs 2.5 µs. A pipeline that had not woken would g
 
 ## Curves
 
-The figures below come from the CI run of commit 01995ff on 2026-12-23 and were drawn by
+The figures below come from the CI run of commit cc7dbe6 on 2026-12-23 and were drawn by
 `doc/plots.py` from that run's signoff folder. They are regenerated with
 
     make datasheet PLOTS_FROM=build/signoff/selpa PLOTS_RUN="CI run of <commit> on <date>" PLOTS_OPTIONS=--model
@@ -147,12 +147,12 @@ The figures below come from the CI run of commit 01995ff on 2026-12-23 and were 
 
 *Transfer on the 128-sample ramp at tt, ss_cold and ff_hot, on the converter (stage 1, op-amps
 and CMFBs extracted, other blocks schematic), with the model's codes on the same samples dashed.
-CI run of 01995ff on 2026-12-23, drawn by `doc/plots.py`.*
+CI run of cc7dbe6 on 2026-12-23, drawn by `doc/plots.py`.*
 
 ![Ramp code widths](ramp_steps.png)
 
 *Samples on each code against the two of an ideal converter, on the same ramp, for the
-converter and the model. CI run of 01995ff on 2026-12-23, drawn by `doc/plots.py`.*
+converter and the model. CI run of cc7dbe6 on 2026-12-23, drawn by `doc/plots.py`.*
 
 The samples are 0.5 LSB apart, so this view resolves code widths to ±0.5 LSB only. ff_hot puts
 two samples on every code, and tt and ss_cold put one or three on 12 and 54 codes, which is
@@ -163,22 +163,22 @@ samples is the longest record run at every corner, and it gives its SNDR only.
 
 *Spectrum of the 128-sample tone at 9.53 MHz and tt, on the converter (stage 1, op-amps and
 CMFBs extracted, other blocks schematic), where 0 dBFS is a sine of 32 codes amplitude. CI run
-of 01995ff on 2026-12-23, drawn by `doc/plots.py`.*
+of cc7dbe6 on 2026-12-23, drawn by `doc/plots.py`.*
 
-The tone reads -0.46 dBFS and the largest spur -47.0 dBFS (at 9.22 MHz), and the SNDR is
-36.68 dB.
+The tone reads -0.46 dBFS and the largest spur -48.6 dBFS (at 4.53 MHz), and the SNDR is
+36.66 dB.
 
 ![Wake-up](wakeup.png)
 
 *Codes at each sampling edge and valid after the release of pd at tt, on the converter (stage 1,
-op-amps and CMFBs extracted, other blocks schematic). CI run of 01995ff on 2026-12-23, drawn by
+op-amps and CMFBs extracted, other blocks schematic). CI run of cc7dbe6 on 2026-12-23, drawn by
 `doc/plots.py`.*
 
 ![Loop gain of the stage-1 op-amp](phase_margin.png)
 
 *Loop gain and phase of the stage-1 op-amp in the amplify-phase MDAC, DM and CM, at tt, ss_cold
 and ff_hot, with the margins and unity-gain frequencies in the legend. Extracted op-amp and CMFB
-in a schematic MDAC with the extracted stage-1 wiring. CI run of 01995ff on 2026-12-23, drawn by
+in a schematic MDAC with the extracted stage-1 wiring. CI run of cc7dbe6 on 2026-12-23, drawn by
 `doc/plots.py`.*
 
 ## Layout
@@ -197,7 +197,7 @@ not drawn yet, so the area of the whole macro is not known.
 ![Stage-1 layout](stage1_layout.png)
 
 *Drawn layout of stage 1, written by `make layout` from the layout script of commit 216fa18 and
-plotted by `layout/plot.py`. At 01995ff the script draws the same GDS (KLayout's layout
+plotted by `layout/plot.py`. From 01995ff on the script draws the same GDS (KLayout's layout
 comparison of all five cells); only the way it loads the kit's PCell library has changed.*
 
 ## Known limitations
@@ -205,12 +205,15 @@ comparison of all five cells); only the way it loads the kit's PCell library has
 These stand on the pending list of the sign-off and bind no row of the specification.
 
 - The output common mode of the extracted stage 1 at the end of the amplify phase reaches +25 mV
-  against vcm at full swing (ss_cold, CI run of 01995ff on 2026-12-23), where the plan allows
+  against vcm at full swing (ss_cold, CI run of cc7dbe6 on 2026-12-23), where the plan allows
   ±15 mV. About 5 mV of it is the output stage's drain conductance, and the rest is not traced
   yet.
 - The largest voltage across two terminals of a bootstrapped-switch device is 1.348 V at ff_hot,
-  28 to 46 mV above vdd during the phase edges (bootsw testbench on the schematic, design notes,
-  section "Bootstrapped switch beyond the supply").
-- At ss, 1.08 V and -40 C with fast passives the comparators' nominal offset is +14 mV at the
-  stage threshold and +32 mV at the outer flash threshold, against +1 mV at ss_cold (crossings
-  run of 2026-12-23, stage 1 extracted, other cells schematic).
+  28 to 46 mV above vdd at the three corners. It arises at the phase edges, from the phase
+  lines' overshoot and from the switch's own nodes at turn-on (bootsw testbench on the
+  schematic, 2026-12-23; design notes, section "Bootstrapped switch beyond the supply").
+- The comparators' kick on the op-amp output shifts their nominal thresholds most at the slow,
+  cold corners: +10.1 mV at the stage threshold and +21.2 mV at the outer flash threshold at
+  ss, 1.08 V, -40 C with fast passives, and +8.1 and +17.3 mV at ss_cold (cmp_offset at the
+  nominal seed, `signoff sim` runs of 2026-12-23, comparator, ladder and bias schematic, op-amp
+  and CMFB extracted). At the converter's input the flash shift is 1.3 mV (0.07 LSB).
