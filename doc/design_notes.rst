@@ -569,8 +569,9 @@ about 8 mV (stage) and 24 mV (flash) within the decision window at ss_cold, whil
 mode drops by 10 to 12 mV against the taps on their decoupling. At the cold corners the gates at
 350 mV hardly conduct, so the threshold also follows that common-mode step. Fast passives add a
 few mV through the comparators' source resistors (less degeneration) and the bias (vcmx 35 mV
-lower, which leaves the op-amp's tail less headroom to recover). The ladder's resistance and the
-strobe timing play no part.
+lower, which leaves the op-amp's tail less headroom to recover). The ladder's resistance plays
+no part. The bench strobes the comparators with ideal pulses, so the clock generator's timing
+does not enter these figures.
 
 We made three attempts:
 
@@ -581,7 +582,8 @@ We made three attempts:
   tt was 8.04 / 6.22 mV, pm_dm fell by 0.27 degrees at most and the stage-1 gains moved by
   6e-5 at most. This change is kept. 3 µm overshot at ff_hot (-14.9 mV flash).
 - On top of it, the comparators' source resistors at 2.5 kΩ. ff_hot's flash offset went to
-  -7.7 mV and the decision would slow, so it was not kept.
+  -7.7 mV, and the longer resistors would slow the decision (not measured), so it was not
+  kept.
 - The vcmx lift resistor 10 % longer. It gained 0.3 to 1.2 mV and touches every op-amp, so it
   was not kept.
 
