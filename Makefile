@@ -3,7 +3,7 @@ BUILD := build/rtl
 RTL := rtl/selpa_dig.sv
 COSIM := $(BUILD)/selpa_dig_cosim.vvp
 
-.PHONY: all rtl flow gates test ramp signoff layout crossings datasheet clean
+.PHONY: all rtl flow gates test ramp signoff layout stage1-layout merged stage1-merged crossings datasheet clean
 
 all: rtl
 
@@ -42,12 +42,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # CONVERTER
-ramp: rtl layout
+ramp: rtl merged
 	signoff sim signoff/selpa.toml ramp --corner tt
 	@echo "codes of samples 0 to 127:"
 	@tr '\n' ' ' < build/signoff/selpa.sim.ramp/spec/ramp/tt/ramp_codes.txt; echo
 
-signoff: rtl layout
+signoff: rtl merged
 	signoff run signoff/selpa.toml
 	signoff run signoff/stage1.toml
 
@@ -70,7 +70,7 @@ CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/
 
 # One signoff sim a run, so `make -j N crossings` spreads them over N cores. A run that fails
 # leaves its log and is reported, not hidden.
-crossings: rtl layout build/crossings.toml $(CROSSING_RUNS)
+crossings: rtl merged build/crossings.toml $(CROSSING_RUNS)
 	grep -h -e "^[a-z_0-9]* [a-z_0-9]*:" -e "^crossings:" $(CROSSING_RUNS)
 
 build/crossings/%.log: build/crossings.toml
@@ -80,8 +80,47 @@ build/crossings/%.log: build/crossings.toml
 
 # LAYOUT
 # Stage 1 from the kit's PCells, into build/layout. KLayout's Python module must be importable.
-layout:
+# Each stage has targets of its own, so a fault planted in one redraws nothing else.
+STAGE1_DRAWN := selpa_ota selpa_sccmfb selpa_mdac1
+STAGE1_CELLS := selpa_sccmfb selpa_ota selpa_bootsw selpa_subdac selpa_mdac1
+STAGE1_GDS := $(STAGE1_CELLS:%=build/layout/%.gds)
+STAGE1_MERGED := $(STAGE1_DRAWN:%=build/merged/%.spice)
+STAGE1_MAGIC := build/stage1_magic.toml
+
+layout: stage1-layout
+
+stage1-layout: $(STAGE1_GDS)
+
+$(STAGE1_GDS) &: layout/stage1.py $(STAGE1_CELLS:%=spice/%.spice)
 	$${PYTHON_EXE:-python3} layout/stage1.py
+
+# MERGED NETLISTS
+# Magic's extraction of each drawn cell with the fingers of every device merged, which is what
+# the configurations sign off on. signoff extract hands back the netlist of a cell's extracted
+# key, so the extraction runs from a configuration of its own with no such key. Its cells and
+# schematics follow signoff/stage1.toml.
+merged: stage1-merged
+
+stage1-merged: $(STAGE1_MERGED)
+
+$(STAGE1_MAGIC): Makefile
+	mkdir -p $(@D)
+	printf '%s\n' 'kind = "analog"' 'kit = "ihp-sg13g2"' 'name = "selpa-stage1-magic"' \
+	  '[library]' 'cells = ["selpa_ota", "selpa_sccmfb", "selpa_mdac1"]' \
+	  'schematic = "spice/{cell}.spice"' 'layout = "build/layout/{cell}.gds"' \
+	  '[[cell]]' 'name = "selpa_mdac1"' \
+	  'schematic = ["spice/selpa_mdac1.spice", "spice/selpa_bootsw.spice", "spice/selpa_subdac.spice"]' > $@
+	signoff validate $@
+
+# A failed extraction leaves no merged netlist behind, so that nothing simulates the old one.
+# Magic's netlist is kept beside it, because signoff extract on a configuration with the
+# extracted keys writes the merged one into build/extracted.
+$(STAGE1_MERGED): build/merged/%.spice: build/layout/%.gds $(STAGE1_MAGIC) layout/merge.py
+	rm -f $@ build/merged/magic/$*.spice
+	signoff extract $(STAGE1_MAGIC) $*
+	mkdir -p build/merged/magic
+	cp -p build/extracted/$*.spice build/merged/magic/$*.spice
+	$(PYTHON) layout/merge.py build/merged/magic/$*.spice --layout $< --out $@
 
 # DATASHEET
 # The figures of doc/datasheet.md, from the folder of a finished `signoff run signoff/selpa.toml`.

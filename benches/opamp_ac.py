@@ -84,14 +84,15 @@ def element_nodes(line):
 def wire_capacitance(text, cell, nets):
     """{net: farads} of the plain capacitors of one subcircuit that touch each net.
 
-    A capacitor given by a model and its size (a MIM device) is the design's own and is left out.
-    A capacitor between two of the nets counts for both."""
+    A capacitor given by a model and its size (a MIM device) is the design's own and is left out,
+    and so is the gate fringe that the finger merger gives back to a merged device (Cfr_), which
+    belongs to that device. A capacitor between two of the nets counts for both."""
     wanted = {net.lower(): 0.0 for net in nets}
     seen = set()
     for line in subcircuit(text, cell)[1]:
         seen.update(net.lower() for net in element_nodes(line))
         words = line.split()
-        if words[0][0].lower() != "c":
+        if words[0][0].lower() != "c" or words[0].lower().startswith("cfr_"):
             continue
         if NUMBER.fullmatch(words[3]):
             farads = spice_value(words[3])

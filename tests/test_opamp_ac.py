@@ -140,6 +140,11 @@ def test_stage1_wiring_known_answer():
     assert added == pytest.approx({"sump": 6e-15, "sumn": 3.5e-15, "outp": 6e-15, "outn": 8e-15})
 
 
+def test_stage1_wiring_leaves_out_merged_gate_fringe():
+    text = (CASES / "loop_stage1.spice").read_text().replace("Cw1 outp vss 3f", "Cw1 outp vss 3f\nCfr_X1_d outp sump 2f")
+    assert opamp_ac.stage1_wiring(text) == opamp_ac.stage1_wiring((CASES / "loop_stage1.spice").read_text())
+
+
 @pytest.mark.parametrize("case", ["loop_garbled.spice", "loop_no_stage1.spice", "loop_no_summing_net.spice",
                                   "loop_unended.spice"])
 def test_stage1_wiring_refuses_bad_netlists(case):

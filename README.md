@@ -107,17 +107,19 @@ SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every
 the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the list in `signoff/pending`.
 
-Draw the op-amp, the CMFB and stage 1 into `build/layout/` (no GDS is committed), and plot the
-stage-1 picture:
-
-    make layout
-    $PYTHON_EXE layout/plot.py
-
 Take the logic through the stock OpenROAD flow (about 50 s), and turn its routed netlist into
 kit transistors for the power-down and power benches:
 
     make flow
     make gates
+
+Draw the op-amp, the CMFB and stage 1 into `build/layout/` (no GDS is committed), extract them
+with Magic and merge the fingers of each device into `build/merged/`, the netlists that both
+configurations simulate, and plot the stage-1 picture:
+
+    make layout
+    make merged
+    $PYTHON_EXE layout/plot.py
 
 Run the whole converter on the 128-sample ramp at the typical corner, with the model's block
 runs and the model on the same samples first, and print its codes (about 20 minutes on one
@@ -144,9 +146,9 @@ configuration that the target writes under `build/`:
 
     make -j3 crossings
 
-`bash .ci/run` installs what it uses, builds the logic, the layout, the flow and the gate-level
-netlist, runs the tests, then runs `signoff run` on each configuration in `signoff/` and prints
-`signoff/pending`, the list of everything not met or not built yet.
+`bash .ci/run` installs what it uses, builds the logic, the flow, the gate-level netlist, the
+layout and the merged netlists, runs the tests, then runs `signoff run` on each configuration in
+`signoff/` and prints `signoff/pending`, the list of everything not met or not built yet.
 
 ## Benches
 
