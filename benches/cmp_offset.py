@@ -5,122 +5,157 @@ import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 IDEAL_MV = {"stage": 150.0, "flash": 300.0}
 SPAN_MV = 150.0
 STEPS = 7
 HOLD_TOLERANCE = (0.05, 10.0)  # fraction of the level, plus mV
 DISAGREEMENT_MV = 1.0
+VCM = 0.5
+COMMON_TOLERANCE_MV = 25.0
 
 # TIMING IN NS
-WAKE = 60.0
-AMPLIFY = WAKE + 1.8
-FIRST_STROBE = WAKE + 14.0
-PERIOD = 10.0
-STROBE_HIGH = 2.8
-READ_LEVEL = 0.2  # before each strobe
-READ_DECISION = 2.5  # after each strobe
-EDGE = 0.2
+PERIOD = 50.0
+FIRST_EDGE = 10.0  # first rising clock edge at the pin
+WARM_UP = 1  # periods before the first stage sample phase
+DECIDE = 6.0  # decisions read after the clock edge that ends the amplify phase
+READ_LATE = 0.5  # latest read after its time
+RESOLVE = 1.5  # least time from the strobe to the decision read
+HOLD = FIRST_EDGE + 1.4 * PERIOD  # CMFB hold released
+
+# Cells of the library that the deck includes from spice/ when the netlist does not hold them.
+SCHEMATICS = ("selpa_bootsw", "selpa_subdac", "selpa_clkgen", "selpa_mdac1")
 
 DECK = """\
 * cmp_offset threshold search
 .include {header}
 .include {netlist}
-
-* The trapezoidal rule took 14 s against 20 s for gear at tt (runs of 2026-12-23).
-.option method=trap reltol=5e-4
+{schematics}
+* At tt reltol 1e-3 took 77 s against 108 s for 5e-4 and moved the stage threshold by less than a
+* search step.
+.option method=trap reltol=1e-3 rshunt=1e12
 
 * SUPPLY, REFERENCES AND BIAS
 Vvdd vdd 0 {{vdd}}
 Vvss vss 0 0
-Vpd pd 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.7n 0)
+Vpd pd_source 0 PWL(0 {{vdd}} {release}n {{vdd}} {first_edge}n 0)
+Rpd pd_source pd 50
 Vrefp refp_source 0 0.8
 Rrefp refp_source vrefp 50
 Vrefn refn_source 0 0.2
 Rrefn refn_source vrefn 50
 Vcm cm_source 0 0.5
 Rcm cm_source vcm 50
-XCvcm vcm vss cap_cmim w=40u l=40u
+XCrefp1 vrefp vss cap_cmim w=40u l=40u
+XCrefp2 vrefp vss cap_cmim w=40u l=40u
+XCrefn1 vrefn vss cap_cmim w=40u l=40u
+XCrefn2 vrefn vss cap_cmim w=40u l=40u
+XCvcm1 vcm vss cap_cmim w=40u l=40u
+XCvcm2 vcm vss cap_cmim w=40u l=40u
 Vbias_supply bias_supply 0 {{vdd}}
 Ibias bias_supply ibias 20u
 Xbias ibias pd vcm vbn vbp vbcm vcmx vdd vss selpa_bias
+Xladder vrefp vrefn r650 r575 r500 r425 r350 pd vdd vss selpa_ladder
+
+* CLOCK
+* pd falls just before the first edge, as on the converter benches.
+Vclk clk_source 0 PULSE(0 {{vdd}} {first_edge}n {edge}n {edge}n {high}n {period}n)
+Rclk clk_source clk 50
+Xclk clk pd phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb stb1 stb2 vdd vss selpa_clkgen
 
 * VCMX COPY
-* The summing-node switches and stage 2's capacitors hang on a copy of vcmx. Their kick at the
-* phase edges left vcmx 100 mV low and recovering through the whole search, while in the
-* converter it takes such a kick every half period.
+* The summing nodes hang on a copy of vcmx. In the converter vcmx has settled under the kicks of
+* the summing-node switches long before, while here it would still be recovering from the first
+* phases through the whole search.
 Evcmx vcmx_held 0 vcmx 0 1
 
-* LADDER
-Xladder vrefp vrefn r650 r575 r500 r425 r350 vss vdd vss selpa_ladder
+* LEVELS UNDER TEST
+* Each source gives half the searched level, which its stage amplifies with D = 0. A new level
+* passes through 0.3 ns so that the input switches see an edge, not a jump.
+Vstage_level stage_step 0 {stage_start}
+Rstage_level stage_step stage_level 1k
+Cstage_level stage_level 0 0.3p
+Bstagep stage_inp 0 V = 0.5 + v(stage_level) / 4
+Bstagen stage_inn 0 V = 0.5 - v(stage_level) / 4
+Rstagep stage_inp vinp 50
+Rstagen stage_inn vinn 50
+Vflash_level flash_step 0 {flash_start}
+Rflash_level flash_step flash_level 1k
+Cflash_level flash_level 0 0.3p
+Bflashp flash_inp 0 V = 0.5 + v(flash_level) / 4
+Bflashn flash_inn 0 V = 0.5 - v(flash_level) / 4
+Rflashp flash_inp o3p 50
+Rflashn flash_inn o3n 50
+Cwo3p o3p vss 15f
+Cwo3n o3n vss 15f
 
-* PHASES
-* The run starts in power-down, whose operating point is well defined, and wakes up in the
-* sample phase. Then the edges follow the clock generator at tt: the early phase opens the
-* summing nodes, the sample phase ends 0.4 ns later and the amplify phase starts after 0.6 ns
-* of non-overlap. The amplify phase then lasts through the whole search.
-Vphise phise 0 PWL(0 {{vdd}} {early}n {{vdd}} {early_end}n 0)
-Vphiseb phiseb 0 PWL(0 0 {early}n 0 {early_end}n {{vdd}})
-Vphis phis 0 PWL(0 {{vdd}} {sample}n {{vdd}} {sample_end}n 0)
-Vphisb phisb 0 PWL(0 0 {sample}n 0 {sample_end}n {{vdd}})
-Vphia phia 0 PWL(0 0 {amplify}n 0 {amplified}n {{vdd}})
-Vphiab phiab 0 PWL(0 {{vdd}} {amplify}n {{vdd}} {amplified}n 0)
-Vamplify amplify 0 PWL(0 0 {amplify}n 0 {amplified}n 1)
+* STAGE 1, SAMPLING IN PHI1 AND AMPLIFYING INTO STAGE 2 IN PHI2
+Xs1 vinp vinn o1p o1n vss vdd phi1 phi1b phi1e phi1eb phi2 phi2b vrefp vcm vrefn vcmx_held vbn vbp vbcm
++ pd vdd vss selpa_mdac1
+Cwo1p o1p vss 15f
+Cwo1n o1n vss 15f
+
+* STAGE 2 IN ITS SAMPLE PHASE
+* Only its input switches, capacitors and summing-node switches act on stage 1's output, so its
+* op-amp stands as the gate capacitance of the input pair. The op-amp itself added a quarter to
+* the run time.
+{stage2}
+* STAGE 4, SAMPLING IN PHI2 AND AMPLIFYING INTO THE FLASH IN PHI1
+Xs4 o3p o3n o4p o4n vss vdd phi2 phi2b phi2e phi2eb phi1 phi1b vrefp vcm vrefn vcmx_held vbn vbp vbcm
++ pd vdd vss selpa_mdac
+Cwo4p o4p vss 10f
+Cwo4n o4n vss 10f
+
+* CMFB AT ITS STEADY STATE
+* The wake-up from power-down leaves the output CM some 80 mV low, and it then needs about eight
+* periods to come within 1 mV, while a CM error moves the thresholds by up to 0.7 mV a mV. So each
+* CMFB node is held by an ideal switch where its refresh capacitors would put it (output CM minus
+* vcm plus vbcm) until the bias has settled, 30 ns before the first level is read. The switches
+* reach the nodes by their hierarchical names, which the extracted stage 1 keeps, and a hold that
+* missed its node would show as an output CM away from vcm.
+B1cm hold1 0 V = (v(o1p) + v(o1n)) / 2 - v(vcm) + v(vbcm)
+S1cm hold1 xs1.vcmfb hold 0 hold_switch
+B4cm hold4 0 V = (v(o4p) + v(o4n)) / 2 - v(vcm) + v(vbcm)
+S4cm hold4 xs4.vcmfb hold 0 hold_switch
 Vhold hold 0 PWL(0 1 {hold}n 1 {hold_end}n 0)
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* STROBES
-* One decision each period. The other phase's strobe falls 0.5 ns before this one rises, as in
-* the clock generator, so the taps carry its reset kick when the comparators under test decide.
-Vstrobe strobe_source 0 PULSE(0 {{vdd}} {strobe}n {edge}n {edge}n {strobe_high}n {period}n)
-Rstrobe strobe_source strobe 50
-Vother other_source 0 PULSE(0 {{vdd}} {other}n {edge}n {edge}n {other_high}n {period}n)
-Rother other_source other 50
-
-{stage_network}
-{flash_network}
-* OTHER-PHASE SUB-ADC ON THE SAME TAPS
-* Not under test: it only kicks the taps, so its driver is a plain source behind 1 kohm.
-Votherp otherp_source 0 0.55
-Vothern othern_source 0 0.45
-Rotherp otherp_source otherp 1k
-Rothern othern_source othern 1k
-Cotherp otherp 0 400f
-Cothern othern 0 400f
-Xotherh otherp othern r575 r425 other oh ohb vdd vss selpa_sacmp
-Xotherl otherp othern r425 r575 other ol olb vdd vss selpa_sacmp
-
 * SUB-ADC UNDER TEST, HIGH COMPARATOR MEASURED
-Xstageh stagep stagen r575 r425 strobe qstage qstageb vdd vss selpa_sacmp
-Xstagel stagep stagen r425 r575 strobe lstage lstageb vdd vss selpa_sacmp
+Xstageh o1p o1n r575 r425 stb2 qstage qstageb vdd vss selpa_sacmp
+Xstagel o1p o1n r425 r575 stb2 lstage lstageb vdd vss selpa_sacmp
 
 * FLASH UNDER TEST, TOP COMPARATOR MEASURED
-Xflash2 flashp flashn r650 r350 strobe qflash qflashb vdd vss selpa_sacmp
-Xflash1 flashp flashn r500 r500 strobe t1 t1b vdd vss selpa_sacmp
-Xflash0 flashp flashn r350 r650 strobe t0 t0b vdd vss selpa_sacmp
+Xflash2 o4p o4n r650 r350 stb1 qflash qflashb vdd vss selpa_sacmp
+Xflash1 o4p o4n r500 r500 stb1 t1 t1b vdd vss selpa_sacmp
+Xflash0 o4p o4n r350 r650 stb1 t0 t0b vdd vss selpa_sacmp
+
+* OTHER SUB-ADCS ON THE SAME TAPS AND STROBES
+* Stage 1's sits on the stage-1 input and stage 4's on the stage-4 input. Stage 3's input is a
+* plain source behind 1 kohm.
+Xa1h vinp vinn r575 r425 stb1 h1 h1b vdd vss selpa_sacmp
+Xa1l vinp vinn r425 r575 stb1 l1 l1b vdd vss selpa_sacmp
+Vo2p o2p_source 0 0.55
+Vo2n o2n_source 0 0.45
+Ro2p o2p_source o2p 1k
+Ro2n o2n_source o2n 1k
+Co2p o2p 0 400f
+Co2n o2n 0 400f
+Xa3h o2p o2n r575 r425 stb1 h3 h3b vdd vss selpa_sacmp
+Xa3l o2p o2n r425 r575 stb1 l3 l3b vdd vss selpa_sacmp
+Xa4h o3p o3n r575 r425 stb2 h4 h4b vdd vss selpa_sacmp
+Xa4l o3p o3n r425 r575 stb2 l4 l4b vdd vss selpa_sacmp
 
 * DECISION LOADS
-Cqstage qstage 0 10f
-Cqstageb qstageb 0 10f
-Clstage lstage 0 10f
-Clstageb lstageb 0 10f
-Cqflash qflash 0 10f
-Cqflashb qflashb 0 10f
-Ct1 t1 0 10f
-Ct1b t1b 0 10f
-Ct0 t0 0 10f
-Ct0b t0b 0 10f
-Coh oh 0 10f
-Cohb ohb 0 10f
-Col ol 0 10f
-Colb olb 0 10f
-
+{loads}
 .control
 set numdgt=10
-save qstage qstageb qflash qflashb stagep stagen flashp flashn
+save vdd qstage qstageb qflash qflashb o1p o1n o4p o4n phi1e phi2e stb1 stb2
 
 * BISECTION
-* One transient: it stops before each strobe to read the held levels, and after it to read the
-* decisions and set the next levels.
+* One transient, stopped in every period at the end of each amplify phase to read the held level,
+* and again after the strobe to read the decision and set the next level. The next level is
+* taken up in that stage's following sample phase. The sampling instant and the strobe are the
+* last times the early phase was high and the strobe low before the decision is read.
 let low_stage = {stage_low}
 let high_stage = {stage_high}
 let low_flash = {flash_low}
@@ -131,39 +166,59 @@ let step = 0
 let read = {first_read}
 stop when time > $&read
 tran 1n {stop}n
+let half = v(vdd)[0] / 2
 repeat {steps}
+  * stage 1 into the sub-ADC
   let last = length(time) - 1
   let level_time = time[last]
-  let ls = v(stagep)[last] - v(stagen)[last]
-  let lf = v(flashp)[last] - v(flashn)[last]
-  let cs = (v(stagep)[last] + v(stagen)[last]) / 2
-  let cf = (v(flashp)[last] + v(flashn)[last]) / 2
+  let held = v(o1p)[last] - v(o1n)[last]
+  let common = (v(o1p)[last] + v(o1n)[last]) / 2
   delete all
-  let read = read + {to_decision}
+  let read = read + {decide}
   stop when time > $&read
   resume
   let last = length(time) - 1
   let decision_time = time[last]
-  let ds = v(qstage)[last] - v(qstageb)[last]
-  let df = v(qflash)[last] - v(qflashb)[last]
-  echo cmp_step $&step $&vs $&ds $&ls $&vf $&df $&lf $&level_time $&decision_time
-  echo cmp_cm $&step $&cs $&cf
-  if ds > 0
+  let swing = v(qstage)[last] - v(qstageb)[last]
+  let sampled = vecmax(time * (v(phi2e) gt half))
+  let strobed = vecmax(time * (v(stb2) lt half))
+  echo cmp_stage $&step $&vs $&swing $&held $&level_time $&sampled $&strobed $&decision_time $&common
+  if swing > 0
     let high_stage = vs
   else
     let low_stage = vs
   end
-  if df > 0
+  let vs = (low_stage + high_stage) / 2
+  alter vstage_level dc = $&vs
+  delete all
+  let read = read + {half_period} - {decide}
+  stop when time > $&read
+  resume
+
+  * stage 4 into the flash
+  let last = length(time) - 1
+  let level_time = time[last]
+  let held = v(o4p)[last] - v(o4n)[last]
+  let common = (v(o4p)[last] + v(o4n)[last]) / 2
+  delete all
+  let read = read + {decide}
+  stop when time > $&read
+  resume
+  let last = length(time) - 1
+  let decision_time = time[last]
+  let swing = v(qflash)[last] - v(qflashb)[last]
+  let sampled = vecmax(time * (v(phi1e) gt half))
+  let strobed = vecmax(time * (v(stb1) lt half))
+  echo cmp_flash $&step $&vf $&swing $&held $&level_time $&sampled $&strobed $&decision_time $&common
+  if swing > 0
     let high_flash = vf
   else
     let low_flash = vf
   end
-  let vs = (low_stage + high_stage) / 2
   let vf = (low_flash + high_flash) / 2
-  alter vstage_level dc = $&vs
   alter vflash_level dc = $&vf
   delete all
-  let read = read + {to_level}
+  let read = read + {half_period} - {decide}
   stop when time > $&read
   let step = step + 1
   resume
@@ -174,60 +229,22 @@ echo cmp_bracket $&low_stage $&high_stage $&low_flash $&high_flash
 .end
 """
 
-# Each op-amp runs one MDAC cycle with D = 0 and then stays in its amplify phase. It wakes up in
-# the sample phase (summing-node switches, output reset and first-stage reset on, CMFB
-# refreshing). The amplify phase opens them in the clock generator's order, and the Cs bottom
-# plates step from the sampled level to vcm, so with Cf across the op-amp the output moves to
-# Cs/Cf times the sampled difference under the MDAC's own capacitive loop. Each later level
-# moves the bottom plates by the change, through 0.3 ns so that the op-amp slews as it would.
-# The held level falls short by the loop's gain error and carries the op-amp's offset, so the
-# bench reads it before each strobe.
-# vcmfb sees only capacitors and gates. Through the wake-up an ideal switch holds it at the
-# SC-CMFB's steady state (output CM minus vcm plus vbcm, the charge its refresh capacitors
-# carry), and it opens before the sample phase ends, so the output CM is the one the cells give.
-# A 1 MH inductor there instead let the operating point settle on a false solution.
-# The bootstrapped feedback switch and the sub-DAC switches (tens of ohms in series with Cf and
-# Cs) are left out, because Cf stays across the op-amp here.
-NETWORK = """\
-* {title}
-Xota_{tag} sum{tag}n sum{tag}p {tag}p {tag}n cmfb{tag} vbn vbp phis phisb pd vdd vss selpa_ota
-Xcmfb_{tag} {tag}p {tag}n vcm vbcm cmfb{tag} phis phia pd vdd vss selpa_sccmfb
-B{tag}cm hold{tag}cm 0 V = (v({tag}p) + v({tag}n)) / 2 - v(vcm) + v(vbcm)
-S{tag}cm hold{tag}cm cmfb{tag} hold 0 hold_switch
-V{tag}_level {tag}_step 0 {start}
-R{tag}_level {tag}_step {tag}_level 1k
-C{tag}_level {tag}_level 0 0.3p
-B{tag}bp bottom{tag}p 0 V = 0.5 + {start} / 2 * (1 - v(amplify)) - (v({tag}_level) - {start}) / 2 * v(amplify)
-B{tag}bn bottom{tag}n 0 V = 0.5 - {start} / 2 * (1 - v(amplify)) + (v({tag}_level) - {start}) / 2 * v(amplify)
-{capacitors}\
-XM{tag}tpn sum{tag}p phise vcmx_held vss sg13_lv_nmos w={wtn}u l=0.13u as={tn[0]}p ad={tn[1]}p ps={tn[2]}u pd={tn[3]}u
-XM{tag}tpp sum{tag}p phiseb vcmx_held vcmx_held sg13_lv_pmos w={wtp}u l=0.13u as={tp[0]}p ad={tp[1]}p ps={tp[2]}u pd={tp[3]}u
-XM{tag}tnn sum{tag}n phise vcmx_held vss sg13_lv_nmos w={wtn}u l=0.13u as={tn[0]}p ad={tn[1]}p ps={tn[2]}u pd={tn[3]}u
-XM{tag}tnp sum{tag}n phiseb vcmx_held vcmx_held sg13_lv_pmos w={wtp}u l=0.13u as={tp[0]}p ad={tp[1]}p ps={tp[2]}u pd={tp[3]}u
-XM{tag}rsn {tag}p phis {tag}n vss sg13_lv_nmos w={wrn}u l=0.13u as={rn[0]}p ad={rn[1]}p ps={rn[2]}u pd={rn[3]}u
-XM{tag}rsp {tag}p phisb {tag}n vdd sg13_lv_pmos w={wrp}u l=0.13u as={rp[0]}p ad={rp[1]}p ps={rp[2]}u pd={rp[3]}u
-C{tag}wsp sum{tag}p vss {wire_sum}f
-C{tag}wsn sum{tag}n vss {wire_sum}f
-C{tag}wop {tag}p vss {wire_out}f
-C{tag}won {tag}n vss {wire_out}f
-{load}"""
-
-# Stage 2 samples the stage-1 output through its transmission gates, 100 fF for Cs and for Cf a
-# side, with its summing nodes held at vcmx.
-STAGE2_LOAD = """\
-XMisnp stagep phia s2sp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMispp stagep phiab s2sp vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMifnp stagep phia s2fp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMifpp stagep phiab s2fp vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMisnn stagen phia s2sn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMispn stagen phiab s2sn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMifnn stagen phia s2fn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMifpn stagen phiab s2fn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-""" + "".join(f"XC2{bank}{unit}{side} vcmx_held s2{bank}{side} cap_cmim w=4.03u l={length}u\n"
-              for bank, length in (("s", "4.03"), ("f", "4.005")) for side in "pn" for unit in range(1, 5)) + """\
-C2wfp s2fp vss 5f
-C2wfn s2fn vss 5f
+# Stage 2 as selpa_mdac has it, one side at a time, with its summing nodes on the vcmx copy.
+STAGE2_SIDE = """\
+XMisn{side} o1{side} phi2 bs{side} vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMisp{side} o1{side} phi2b bs{side} vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMifn{side} o1{side} phi2 bf{side} vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMifp{side} o1{side} phi2b bf{side} vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMtn{side} sum2{side} phi2e vcmx_held vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtp{side} sum2{side} phi2eb vcmx_held vcmx_held sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Cg2{side} sum2{side} vss 120f
+Cwb{side} bf{side} vss 5f
 """
+STAGE2 = "".join(STAGE2_SIDE.format(side=side)
+                 + "".join(f"XC2{bank}{unit}{side} sum2{side} b{bank}{side} cap_cmim w=4.03u l={length}u\n"
+                           for bank, length in (("s", "4.03"), ("f", "4.005")) for unit in range(1, 5))
+                 for side in "pn")
+
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|no such vector|Unable to open input file|^Undefined parameter|"
@@ -240,43 +257,30 @@ def fail(message):
     sys.exit(1)
 
 
-def junctions(width):
-    """as, ad, ps, pd of a single-finger device (0.34 um diffusion at each end)."""
-    return tuple(f"{value:.4g}" for value in (0.34 * width, 0.34 * width, 2 * width + 0.68, 2 * width + 0.68))
+def level_edge(name, step):
+    """Clock edge at the pin (ns) that ends the amplify phase whose level is read in this step."""
+    edge = FIRST_EDGE + (WARM_UP + 1 + step) * PERIOD
+    return edge if name == "stage" else edge + PERIOD / 2
 
 
-def network(tag, title, start, units, unit_size, feedback_size, switches, reset, wire_sum, wire_out, load=""):
-    capacitors = "".join(f"XC{tag}s{unit}{side} sum{tag}{side} bottom{tag}{side} cap_cmim w={unit_size}u l={unit_size}u\n"
-                         for side in "pn" for unit in range(1, units + 1))
-    capacitors += "".join(f"XC{tag}f{unit}{side} sum{tag}{side} {tag}{side} cap_cmim w={unit_size}u l={feedback_size}u\n"
-                          for side in "pn" for unit in range(1, units + 1))
-    return NETWORK.format(tag=tag, title=title, start=f"{start:.6f}", capacitors=capacitors,
-                          wtn=switches[0], wtp=switches[1], tn=junctions(switches[0]), tp=junctions(switches[1]),
-                          wrn=reset[0], wrp=reset[1], rn=junctions(reset[0]), rp=junctions(reset[1]),
-                          wire_sum=wire_sum, wire_out=wire_out, load=load)
-
-
-def strobe(step):
-    return FIRST_STROBE + step * PERIOD
+def schematics(netlist_text):
+    """Includes of the library cells that the netlist lacks, and of the MDAC of stages 2 to 4."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text)}
+    names = [name for name in SCHEMATICS if name not in defined] + ["selpa_mdac"]
+    return "".join(f".include {ROOT / 'spice' / name}.spice\n" for name in names)
 
 
 def deck(header, netlist):
     volts = {name: {"low": (ideal - SPAN_MV) / 1000, "high": (ideal + SPAN_MV) / 1000, "start": ideal / 1000}
              for name, ideal in IDEAL_MV.items()}
-    stage = network("stage", "STAGE 1 IN ITS AMPLIFY PHASE, DRIVING STAGE 2 AND ITS SUB-ADC", volts["stage"]["start"],
-                    4, "5.72", "5.662", (4, 16), (16, 32), 5, 25, STAGE2_LOAD)
-    flash = network("flash", "STAGE 4 IN ITS AMPLIFY PHASE, DRIVING THE FLASH", volts["flash"]["start"],
-                    4, "4.03", "4.005", (2, 8), (4, 8), 3, 20)
-    read = FIRST_STROBE - READ_LEVEL
-    return DECK.format(header=header, netlist=netlist, steps=STEPS, stage_network=stage, flash_network=flash,
-                       amplify=AMPLIFY, amplified=AMPLIFY + 0.2, early=WAKE + 0.6, early_end=WAKE + 0.8,
-                       sample=WAKE + 1.0, sample_end=WAKE + 1.2, hold=WAKE + 0.3, hold_end=WAKE + 0.4,
-                       strobe=FIRST_STROBE, strobe_high=STROBE_HIGH,
-                       period=PERIOD, edge=EDGE, other=f"{FIRST_STROBE + 2 * EDGE + STROBE_HIGH + 0.1 - PERIOD:.4g}",
-                       other_high=f"{PERIOD - STROBE_HIGH - 4 * EDGE - 0.6:.4g}",
-                       first_read=f"{read * 1e-9:.6e}", to_decision=f"{(READ_LEVEL + READ_DECISION) * 1e-9:.6e}",
-                       to_level=f"{(PERIOD - READ_LEVEL - READ_DECISION) * 1e-9:.6e}",
-                       stop=f"{strobe(STEPS - 1) + READ_DECISION + 0.5:g}",
+    outputs = ("qstage", "lstage", "qflash", "t1", "t0", "h1", "l1", "h3", "l3", "h4", "l4")
+    loads = "".join(f"C{node}{side} {node}{side} 0 10f\n" for node in outputs for side in ("", "b"))
+    return DECK.format(header=header, netlist=netlist, schematics=schematics(Path(netlist).read_text()),
+                       stage2=STAGE2, loads=loads, steps=STEPS, hold=HOLD, hold_end=HOLD + 0.1,
+                       release=FIRST_EDGE - 0.2, first_edge=FIRST_EDGE, edge=0.2, high=PERIOD / 2 - 0.2, period=PERIOD,
+                       first_read=f"{level_edge('stage', 0) * 1e-9:.6e}", decide=f"{DECIDE * 1e-9:.6e}",
+                       half_period=f"{PERIOD / 2 * 1e-9:.6e}",
+                       stop=f"{level_edge('flash', STEPS - 1) + DECIDE + READ_LATE:g}",
                        **{f"{name}_{end}": f"{value:.6f}" for name, ends in volts.items() for end, value in ends.items()})
 
 
@@ -294,40 +298,48 @@ def applied(searched, level, what):
     return level
 
 
+def in_order(name, step, level_time, sampled, strobed, decision_time):
+    """The level is read at the end of the amplify phase, before the next stage samples, and the
+    decision after the strobe of that phase."""
+    edge = level_edge(name, step)
+    times = f"level {level_time:.3f}, sampling {sampled:.3f}, strobe {strobed:.3f}, decision {decision_time:.3f} ns"
+    if not (edge <= level_time <= edge + READ_LATE and edge + DECIDE <= decision_time <= edge + DECIDE + READ_LATE):
+        fail(f"{name} step {step} was read away from the clock edge at {edge:g} ns ({times})")
+    if not level_time < sampled <= strobed <= decision_time - RESOLVE:
+        fail(f"{name} step {step}: the level, sampling instant, strobe and decision are out of order ({times})")
+
+
 def offsets(log, vdd):
     """Input-referred offsets in mV, {stage, flash}, and the output CM at the last strobe, {stage_cm, flash_cm}."""
     if found := ERROR.search(log):
         fail(f"ngspice reported: {found.group(0).strip()}")
     field = rf"[ \t]+({NUMBER})"
-    steps = re.findall(rf"(?m)^cmp_step{field * 9}[ \t]*$", log)
-    common = re.findall(rf"(?m)^cmp_cm{field * 3}[ \t]*$", log)
+    rows = {name: re.findall(rf"(?m)^cmp_{name}{field * 9}[ \t]*$", log) for name in IDEAL_MV}
     bracket = re.findall(rf"(?m)^cmp_bracket{field * 4}[ \t]*$", log)
-    if len(steps) != STEPS or len(common) != STEPS or len(bracket) != 1:
-        fail(f"the search is incomplete ({len(steps)} of {STEPS} steps, {len(bracket)} brackets)")
-    searches = {"stage": (1, 2, 3), "flash": (4, 5, 6)}
-    tried = {name: {-1: [], 1: []} for name in searches}
-    for number, step in enumerate(steps):
-        values = [float(x) for x in step]
-        if values[0] != number:
-            fail(f"step {number} is out of order")
-        level_time, decision_time = values[7] * 1e9, values[8] * 1e9
-        if not (strobe(number) - READ_LEVEL <= level_time <= strobe(number)
-                and strobe(number) + READ_DECISION <= decision_time <= strobe(number) + EDGE + STROBE_HIGH):
-            fail(f"step {number} was read at {level_time:.3f} and {decision_time:.3f} ns, "
-                 f"not around the strobe at {strobe(number):g} ns")
-        for name, (searched, swing, held) in searches.items():
-            sign = decided(values[swing], vdd, f"{name} step {number}")
-            tried[name][sign].append(applied(values[searched], values[held], f"{name} step {number}"))
+    if any(len(steps) != STEPS for steps in rows.values()) or len(bracket) != 1:
+        counts = ", ".join(f"{len(steps)} {name}" for name, steps in rows.items())
+        fail(f"the search is incomplete ({counts} of {STEPS} steps, {len(bracket)} brackets)")
     found = {}
-    for name, decisions in tried.items():
-        if not decisions[-1] or not decisions[1]:
+    for name, steps in rows.items():
+        tried = {-1: [], 1: []}
+        for number, step in enumerate(steps):
+            index, searched, swing, held, *times, common = (float(x) for x in step)
+            if index != number:
+                fail(f"{name} step {number} is out of order")
+            in_order(name, number, *(1e9 * time for time in times))
+            if abs(common - VCM) * 1000 > COMMON_TOLERANCE_MV:
+                fail(f"{name} step {number}: the output CM stood at {1000 * common:.1f} mV, "
+                     f"more than {COMMON_TOLERANCE_MV:g} mV from vcm")
+            sign = decided(swing, vdd, f"{name} step {number}")
+            tried[sign].append(applied(searched, held, f"{name} step {number}"))
+        if not tried[-1] or not tried[1]:
             fail(f"the {name} threshold lies outside {IDEAL_MV[name]:g} +- {SPAN_MV:g} mV "
-                 f"(every decision was {'high' if decisions[1] else 'low'})")
-        below, above = max(decisions[-1]), min(decisions[1])
+                 f"(every decision was {'high' if tried[1] else 'low'})")
+        below, above = max(tried[-1]), min(tried[1])
         if below - above > DISAGREEMENT_MV / 1000:
             fail(f"the {name} comparator decided low at {1000 * below:.3f} mV and high at {1000 * above:.3f} mV")
         found[name] = 500 * (below + above) - IDEAL_MV[name]
-    found["stage_cm"], found["flash_cm"] = (1000 * float(x) for x in common[-1][1:])
+        found[f"{name}_cm"] = 1000 * common
     return found
 
 

@@ -11,10 +11,12 @@ import cmp_offset
 ROOT = Path(__file__).resolve().parent.parent
 VREF = 0.3
 REGIONS = {-1: "minus", 0: "zero", 1: "plus"}
-NAMES = tuple(f"stage1_gain_{region}" for region in REGIONS.values()) \
-    + tuple(f"stage1_offset_{region}" for region in REGIONS.values()) + ("stage1_settle",) \
-    + tuple(f"mdac_gain_{region}" for region in REGIONS.values()) \
-    + tuple(f"mdac_offset_{region}" for region in REGIONS.values()) + ("mdac_settle",) \
+# Stages 2 and 3 share the "mdac" set: both drive an MDAC, a sub-ADC and the same wire, and the
+# clock generator builds their phases alike. Stage 4 drives the flash alone.
+STAGE_SETS = ("stage1", "mdac", "stage4")
+NAMES = tuple(name for stage in STAGE_SETS
+              for name in (*(f"{stage}_{kind}_{region}" for kind in ("gain", "offset") for region in REGIONS.values()),
+                           f"{stage}_settle")) \
     + ("stage_offset_high", "stage_offset_low", "flash_offset_high", "flash_offset_mid", "flash_offset_low")
 
 # STAGE SEQUENCE
@@ -22,7 +24,9 @@ NAMES = tuple(f"stage1_gain_{region}" for region in REGIONS.values()) \
 # residue at -0.6 and +0.6 V in each of its regions, and stage 2 takes them at the ends of its
 # outer regions. Samples 8 to 11 give stage 2 the rest of its region ends. Sample 12 repeats
 # sample 7 and is followed by a long low and a long high clock phase, so that the residues of
-# both stages can be read at the end of a normal window and again when fully settled.
+# every stage can be read at the end of a normal window and again when fully settled. Stage 4
+# runs on the phases of stage 2 and takes its decisions. Its input is stage 1's ideal residue from
+# a source of its own that stands for stage 3.
 SEQUENCE = ((-0.6, -1, -1), (0.0, -1, 1), (-0.3, 0, -1), (0.3, 0, 1), (0.0, 1, -1), (0.6, 1, 1),
             (-0.3, -1, -1), (0.3, 1, 1), (-0.15, 0, 0), (0.15, 0, 0), (0.6, 1, 1))
 FIRST = 2
@@ -30,15 +34,19 @@ PERIOD = 50.0
 HOLD = 125.0                   # extra time of the long phases, ns
 STAGE1_POINTS = {-1: (2, 3), 0: (4, 5), 1: (6, 7)}
 STAGE2_POINTS = {-1: (2, 8), 0: (10, 11), 1: (9, 3)}
+# (input, output, end points, window) of the measures of each parameter set
+STAGE_MEASURES = {"stage1": ("vi", "vo", STAGE1_POINTS, "window1"), "mdac": ("vo", "vq", STAGE2_POINTS, "window2"),
+                  "stage4": ("vx", "vy", STAGE2_POINTS, "window4")}
 SETTLED_SAMPLE = FIRST + len(SEQUENCE) - 1
 NORMAL_SAMPLE = SETTLED_SAMPLE - 1
 
 STAGE_DECK = """\
-* model block run: stages 1 and 2 with forced decisions
+* model block run: stages 1, 2 and 4 with forced decisions
 .include {header}
 .include {netlist}
 .include {spice}/selpa_mdac.spice
 .include {spice}/selpa_subadc.spice
+.include {spice}/selpa_flash2.spice
 
 * SUPPLIES
 vdda vdda 0 {{vdd}}
@@ -97,19 +105,36 @@ Cwo1n o1n vssa 15f
 cl2p o2p vssa 330f
 cl2n o2n vssa 330f
 
+* STAGE 4 AND THE FLASH
+* Its input stands for stage 3's output behind 50 ohm and moves in the middle of phi1, while
+* stage 4 amplifies.
+vin4p_src in4p_src 0 pwl({in4p})
+vin4n_src in4n_src 0 pwl({in4n})
+rin4p in4p_src in4p 50
+rin4n in4n_src in4n 50
+Cwo3p in4p vssa 15f
+Cwo3n in4n vssa 15f
+xs4 in4p in4n o4p o4n h2 l2 phi2 phi2b phi2e phi2eb phi1 phi1b vrefp vcm vrefn vcmx vbn vbp vbcm
++ pd vdda vssa selpa_mdac
+xflash o4p o4n r650 r500 r350 stb1 t2 t1 t0 vdda vssa selpa_flash2
+Cwo4p o4p vssa 10f
+Cwo4n o4n vssa 10f
+
 .control
 * The trapezoidal rule and the tolerance of the stage-1 bench.
 option rshunt=1e12
 option reltol=1e-3 method=trap
-save vinp vinn o1p o1n o2p o2n phi1e phi2e clk
+save vinp vinn o1p o1n o2p o2n in4p in4n o4p o4n phi1e phi2e clk
 tran 1n {stop}n
 let vin = v(vinp) - v(vinn)
 let vout1 = v(o1p) - v(o1n)
 let vout2 = v(o2p) - v(o2n)
+let vin4 = v(in4p) - v(in4n)
+let vout4 = v(o4p) - v(o4n)
 set numdgt=10
 
 * Sample k is taken as phi1e falls for the k+1st time, stage 1 is read as phi2e falls for the
-* k+2nd time, and stage 2 as phi1e falls for the k+2nd time.
+* k+2nd time, and stages 2 and 4 as phi1e falls for the k+2nd time.
 {measures}
 .endc
 .end
@@ -176,14 +201,24 @@ def decision_sources():
     return sources
 
 
+def differential_pair(points):
+    return [(time, 0.5 + volts / 2) for time, volts in points], [(time, 0.5 - volts / 2) for time, volts in points]
+
+
 def input_sources():
     rises, _ = clock_edges()
     table = samples()
     # Sample k is held through phi1 of period k and moves during the low phase before it.
     times = [rises[k] - 9 for k in range(len(table))]
-    differential = step_source([row[0] for row in table], times)
-    return ([(time, 0.5 + volts / 2) for time, volts in differential],
-            [(time, 0.5 - volts / 2) for time, volts in differential])
+    return differential_pair(step_source([row[0] for row in table], times))
+
+
+def stage4_sources():
+    """Stage 1's ideal residue of each sample, held through phi2 of its period and moved in phi1."""
+    rises, _ = clock_edges()
+    table = samples()
+    times = [rises[k] + 12 for k in range(len(table))]
+    return differential_pair(step_source([2 * (volts - first * VREF) for volts, first, _ in table], times))
 
 
 def measures():
@@ -192,6 +227,8 @@ def measures():
         lines.append(f"meas tran vi{k} find vin when v(phi1e)=0.6 fall={k + 1}")
         lines.append(f"meas tran vo{k} find vout1 when v(phi2e)=0.6 fall={k + 2}")
         lines.append(f"meas tran vq{k} find vout2 when v(phi1e)=0.6 fall={k + 2}")
+        lines.append(f"meas tran vx{k} find vin4 when v(phi2e)=0.6 fall={k + 2}")
+        lines.append(f"meas tran vy{k} find vout4 when v(phi1e)=0.6 fall={k + 2}")
     # The window of each stage ends a fixed time after the clock edge that starts its amplify
     # phase. The last sample is read that long after its edge, and again at the end of its long
     # phase.
@@ -205,21 +242,27 @@ def measures():
               "let read1 = start1_last + end1_normal - start1_normal",
               "let read2 = start2_last + end2_normal - start2_normal",
               "meas tran window1 find vout1 at=$&read1",
-              "meas tran window2 find vout2 at=$&read2"]
-    names = [f"{kind}{k}" for k in range(FIRST, SETTLED_SAMPLE + 1) for kind in ("vi", "vo", "vq")]
-    names += ["window1", "window2"]
+              "meas tran window2 find vout2 at=$&read2",
+              "meas tran window4 find vout4 at=$&read2"]
+    names = measure_names()
     for index in range(0, len(names), 6):
         group = names[index:index + 6]
         lines.append("echo block " + " ".join(f"{name} $&{name}" for name in group))
     return "\n".join(lines)
 
 
+def measure_names():
+    return [f"{kind}{k}" for k in range(FIRST, SETTLED_SAMPLE + 1) for kind in ("vi", "vo", "vq", "vx", "vy")] \
+        + ["window1", "window2", "window4"]
+
+
 def stage_deck(header, netlist):
     inp, inn = input_sources()
+    in4p, in4n = stage4_sources()
     decisions = decision_sources()
     rises, falls = clock_edges()
     return STAGE_DECK.format(header=header, netlist=netlist, spice=ROOT / "spice", clock=clock_source(),
-                             inp=pwl(inp), inn=pwl(inn),
+                             inp=pwl(inp), inn=pwl(inn), in4p=pwl(in4p), in4n=pwl(in4n),
                              **{name: " ".join(f"{time:.4g}n {'{vdd}' if level else 0}" for time, level in points)
                                 for name, points in decisions.items()},
                              measures=measures(), stop=f"{falls[-1] + 3:.4g}")
@@ -247,9 +290,7 @@ def block_values(log):
             if name in values:
                 raise BlockError(f"{name} is printed twice")
             values[name] = float(word)
-    needed = [f"{kind}{k}" for k in range(FIRST, SETTLED_SAMPLE + 1) for kind in ("vi", "vo", "vq")]
-    needed += ["window1", "window2"]
-    if missing := [name for name in needed if name not in values]:
+    if missing := [name for name in measure_names() if name not in values]:
         raise BlockError(f"the stage run printed no {', '.join(missing)}")
     return values
 
@@ -272,15 +313,14 @@ def settling(window, settled, what):
 
 
 def stage_parameters(values):
-    """Gains, offsets and settling errors of stage 1 and of the stage-2 MDAC."""
-    settle1 = settling(values["window1"], values[f"vo{SETTLED_SAMPLE}"], "stage 1")
-    settle2 = settling(values["window2"], values[f"vq{SETTLED_SAMPLE}"], "stage 2")
-    parameters = {"stage1_settle": settle1, "mdac_settle": settle2}
-    for decision, region in REGIONS.items():
-        first = [(values[f"vi{k}"], values[f"vo{k}"]) for k in STAGE1_POINTS[decision]]
-        second = [(values[f"vo{k}"], values[f"vq{k}"]) for k in STAGE2_POINTS[decision]]
-        parameters[f"stage1_gain_{region}"], parameters[f"stage1_offset_{region}"] = region_fit(first, decision, settle1)
-        parameters[f"mdac_gain_{region}"], parameters[f"mdac_offset_{region}"] = region_fit(second, decision, settle2)
+    """Gains, offsets and settling errors of stage 1, of the stage-2 MDAC (also stage 3's) and of stage 4."""
+    parameters = {}
+    for stage, (inputs, outputs, points, window) in STAGE_MEASURES.items():
+        settle = settling(values[window], values[f"{outputs}{SETTLED_SAMPLE}"], stage)
+        parameters[f"{stage}_settle"] = settle
+        for decision, region in REGIONS.items():
+            ends = [(values[f"{inputs}{k}"], values[f"{outputs}{k}"]) for k in points[decision]]
+            parameters[f"{stage}_gain_{region}"], parameters[f"{stage}_offset_{region}"] = region_fit(ends, decision, settle)
     return parameters
 
 

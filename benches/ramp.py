@@ -55,11 +55,20 @@ def read_codes(path, vdd, first=FIRST_EDGE):
     return [int(code) for code in measure.codes_at(table, times, vdd)]
 
 
-def model_error(model, transistors):
-    """Largest code difference between model and transistors, sample by sample."""
+def compared(model, transistors):
     if len(model) != len(transistors) or not model:
         raise measure.MeasureError(f"{len(model)} model codes against {len(transistors)} transistor codes")
-    return max(abs(a - b) for a, b in zip(model, transistors))
+    return [abs(a - b) for a, b in zip(model, transistors)]
+
+
+def model_error(model, transistors):
+    """Largest code difference between model and transistors, sample by sample."""
+    return max(compared(model, transistors))
+
+
+def differing_samples(model, transistors):
+    """Samples on which model and transistors give different codes."""
+    return sum(1 for difference in compared(model, transistors) if difference)
 
 
 def work():
@@ -76,6 +85,7 @@ def work():
     print(f"missing_codes = {missing}")
     print(f"backward_steps = {backward}")
     print(f"model_error_lsb = {model_error(model, codes)}")
+    print(f"model_differing_samples = {differing_samples(model, codes)}")
 
 
 if __name__ == "__main__":

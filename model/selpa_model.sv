@@ -14,10 +14,11 @@ module selpa_model (
     localparam real FLASH_THRESHOLD = 0.3;
 
     // PARAMETERS
-    // Index 0, 1 and 2 hold the decision regions D = -1, 0 and +1. Stage 1 has its own set, and
-    // stages 2 to 4 share the set of the stage-2 MDAC.
+    // Index 0, 1 and 2 hold the decision regions D = -1, 0 and +1. Stages 1 and 4 have sets of
+    // their own, and stage 3 shares the set of the stage-2 MDAC.
     real gain1 [3], offset1 [3], settle1;
     real gain [3], offset [3], settle;
+    real gain4 [3], offset4 [3], settle4;
     real stage_offset_high, stage_offset_low;
     real flash_offset_high, flash_offset_mid, flash_offset_low;
 
@@ -33,11 +34,14 @@ module selpa_model (
         return int'(high) + int'(low) - 1;
     endfunction
 
-    function automatic real residue(input real v, input int decision, input bit first);
-        real settled;
-        if (first) settled = gain1[decision + 1] * (v - decision * VREF) + offset1[decision + 1];
-        else       settled = gain[decision + 1] * (v - decision * VREF) + offset[decision + 1];
-        return (1.0 - (first ? settle1 : settle)) * settled;
+    function automatic real residue(input real v, input int decision, input int stage);
+        real held;
+        held = v - decision * VREF;
+        case (stage)
+            1:       return (1.0 - settle1) * (gain1[decision + 1] * held + offset1[decision + 1]);
+            4:       return (1.0 - settle4) * (gain4[decision + 1] * held + offset4[decision + 1]);
+            default: return (1.0 - settle) * (gain[decision + 1] * held + offset[decision + 1]);
+        endcase
     endfunction
 
     function automatic logic [1:0] bits(input int decision);
@@ -58,7 +62,7 @@ module selpa_model (
                   residue4 > -FLASH_THRESHOLD + flash_offset_low};
         decision = decide(residue2);
         s3 <= bits(decision);
-        residue3 <= residue(residue2, decision, 0);
+        residue3 <= residue(residue2, decision, 3);
         decision = decide(vin);
         s1 <= bits(decision);
         residue1 <= residue(vin, decision, 1);
@@ -67,10 +71,10 @@ module selpa_model (
     always @(posedge clk) begin
         decision = decide(residue3);
         s4 <= bits(decision);
-        residue4 <= residue(residue3, decision, 0);
+        residue4 <= residue(residue3, decision, 4);
         decision = decide(residue1);
         s2 <= bits(decision);
-        residue2 <= residue(residue1, decision, 0);
+        residue2 <= residue(residue1, decision, 2);
     end
 
     // LOGIC
@@ -89,7 +93,7 @@ module selpa_model (
     // PARAMETER FILE
     // One "name value" pair a line, values in volts or as fractions, '#' starts a comment. Every
     // name must appear exactly once, so a missing, repeated, unknown or garbled entry stops the run.
-    localparam int COUNT = 19;
+    localparam int COUNT = 26;
 
     function automatic string parameter_name(input int index);
         case (index)
@@ -107,11 +111,18 @@ module selpa_model (
             11: return "mdac_offset_zero";
             12: return "mdac_offset_plus";
             13: return "mdac_settle";
-            14: return "stage_offset_high";
-            15: return "stage_offset_low";
-            16: return "flash_offset_high";
-            17: return "flash_offset_mid";
-            18: return "flash_offset_low";
+            14: return "stage4_gain_minus";
+            15: return "stage4_gain_zero";
+            16: return "stage4_gain_plus";
+            17: return "stage4_offset_minus";
+            18: return "stage4_offset_zero";
+            19: return "stage4_offset_plus";
+            20: return "stage4_settle";
+            21: return "stage_offset_high";
+            22: return "stage_offset_low";
+            23: return "flash_offset_high";
+            24: return "flash_offset_mid";
+            25: return "flash_offset_low";
             default: return "";
         endcase
     endfunction
@@ -153,14 +164,17 @@ module selpa_model (
             offset1[i] = values[3 + i];
             gain[i]    = values[7 + i];
             offset[i]  = values[10 + i];
+            gain4[i]   = values[14 + i];
+            offset4[i] = values[17 + i];
         end
         settle1           = values[6];
         settle            = values[13];
-        stage_offset_high = values[14];
-        stage_offset_low  = values[15];
-        flash_offset_high = values[16];
-        flash_offset_mid  = values[17];
-        flash_offset_low  = values[18];
+        settle4           = values[20];
+        stage_offset_high = values[21];
+        stage_offset_low  = values[22];
+        flash_offset_high = values[23];
+        flash_offset_mid  = values[24];
+        flash_offset_low  = values[25];
     endtask
 
 endmodule

@@ -13,74 +13,98 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cmp_offset  # noqa: E402
 
 VDD = 1.2
+NAMES = ("stage", "flash")
+RESOLUTION = 2 * cmp_offset.SPAN_MV / 2 ** cmp_offset.STEPS
 
 
 # SYNTHETIC SEARCHES
 
+def step_times(name, step):
+    """Level read, sampling instant, strobe and decision read (ns) as the clock generator gives them at tt."""
+    edge = cmp_offset.level_edge(name, step)
+    return edge + 0.04, edge + 0.8, edge + 1.15, edge + cmp_offset.DECIDE + 0.05
+
+
 def search_log(stage=0.150, flash=0.300, gain=1.0, shift=0.0, swing=VDD, steps=cmp_offset.STEPS,
-               common=((0.5, 0.5),) * cmp_offset.STEPS, times=None):
-    """The echo lines of a bisection against comparators that trip at the given held levels (V)."""
+               common=None, times=None):
+    """The echo lines of a bisection against comparators that trip at the given held levels (V).
+
+    common maps a network to its output CM at each step, and times to its four times at each step."""
     bounds = {name: [(ideal - cmp_offset.SPAN_MV) / 1000, (ideal + cmp_offset.SPAN_MV) / 1000]
               for name, ideal in cmp_offset.IDEAL_MV.items()}
     thresholds = {"stage": stage, "flash": flash}
     lines = []
     for step in range(steps):
-        row = []
-        for name in ("stage", "flash"):
+        for name in NAMES:
             searched = sum(bounds[name]) / 2
             held = gain * searched + shift
             decision = swing if held > thresholds[name] else -swing
             bounds[name][1 if decision > 0 else 0] = searched
-            row += [searched, decision, held]
-        strobe = cmp_offset.strobe(step)
-        level_time, decision_time = times[step] if times else (strobe - 0.1, strobe + cmp_offset.READ_DECISION + 0.01)
-        lines.append(f"cmp_step {step} " + " ".join(f"{value:.6g}" for value in row)
-                     + f" {level_time * 1e-9:.6g} {decision_time * 1e-9:.6g}")
-        lines.append(f"cmp_cm {step} {common[step][0]:.6g} {common[step][1]:.6g}")
+            instants = times[name][step] if times else step_times(name, step)
+            level = common[name][step] if common else 0.498
+            lines.append(f"cmp_{name} {step} {searched:.6g} {decision:.6g} {held:.6g} "
+                         + " ".join(f"{1e-9 * instant:.6g}" for instant in instants) + f" {level:.6g}")
     lines.append("cmp_bracket " + " ".join(f"{value:.6g}" for value in (*bounds["stage"], *bounds["flash"])))
     return "\n".join(lines) + "\n"
+
+
+def normal_times():
+    return {name: [step_times(name, step) for step in range(cmp_offset.STEPS)] for name in NAMES}
 
 
 # READING THE SEARCH
 
 def test_offsets_known_answer_and_sign():
     found = cmp_offset.offsets(search_log(stage=0.1625, flash=0.2790), VDD)
-    resolution = 2 * cmp_offset.SPAN_MV / 2 ** cmp_offset.STEPS
-    assert found["stage"] == pytest.approx(12.5, abs=resolution)
-    assert found["flash"] == pytest.approx(-21.0, abs=resolution)
+    assert found["stage"] == pytest.approx(12.5, abs=RESOLUTION)
+    assert found["flash"] == pytest.approx(-21.0, abs=RESOLUTION)
 
 
 def test_offsets_use_the_held_level_not_the_searched_one():
     found = cmp_offset.offsets(search_log(stage=0.1600, flash=0.3100, gain=0.98, shift=0.012), VDD)
-    resolution = 2 * cmp_offset.SPAN_MV / 2 ** cmp_offset.STEPS
-    assert found["stage"] == pytest.approx(10.0, abs=resolution)
-    assert found["flash"] == pytest.approx(10.0, abs=resolution)
+    assert found["stage"] == pytest.approx(10.0, abs=RESOLUTION)
+    assert found["flash"] == pytest.approx(10.0, abs=RESOLUTION)
 
 
-@pytest.mark.parametrize("order", [((0.52, 0.47), (0.49, 0.51)), ((0.49, 0.51), (0.52, 0.47))])
+@pytest.mark.parametrize("order", [((0.51, 0.488), (0.494, 0.507)), ((0.494, 0.507), (0.51, 0.488))])
 def test_offsets_report_the_common_mode_of_the_last_strobe(order):
-    common = (order[0],) * (cmp_offset.STEPS - 1) + (order[1],)
+    steps = cmp_offset.STEPS
+    common = {name: [order[0][index]] * (steps - 1) + [order[1][index]] for index, name in enumerate(NAMES)}
     found = cmp_offset.offsets(search_log(common=common), VDD)
     assert (found["stage_cm"], found["flash_cm"]) == pytest.approx((1000 * order[1][0], 1000 * order[1][1]))
 
 
 def test_offsets_of_a_recorded_search():
+    # Regenerated from a real run: signoff sim at tt, nominal seed, on the clock generator whose
+    # strobes rise about 1.7 ns before the phases fall.
     found = cmp_offset.offsets((CASES / "cmp_search_tt.log").read_text(), VDD)
-    assert found["stage"] == pytest.approx(0.2925, abs=1e-3)
-    assert found["flash"] == pytest.approx(2.2765, abs=1e-3)
-    assert found["stage_cm"] == pytest.approx(506.821, abs=1e-2)
+    assert found["stage"] == pytest.approx(1.2995, abs=1e-3)
+    assert found["flash"] == pytest.approx(1.8465, abs=1e-3)
+    assert found["stage_cm"] == pytest.approx(498.36, abs=1e-2)
+    assert found["flash_cm"] == pytest.approx(501.30, abs=1e-2)
+
+
+def test_recorded_search_beyond_its_span_fails():
+    # Regenerated from a real run at tt on the clock generator of commit 07d90ee, whose strobes
+    # rise as the phases fall: the flash decided low up to 449 mV.
+    with pytest.raises(SystemExit):
+        cmp_offset.offsets((CASES / "cmp_search_beyond.log").read_text(), VDD)
 
 
 # FAILURES
 
 def test_cut_search_fails():
+    # The tt log cut after step 3.
     with pytest.raises(SystemExit):
         cmp_offset.offsets((CASES / "cmp_search_cut.log").read_text(), VDD)
 
 
-def test_incomplete_search_fails():
+@pytest.mark.parametrize("name", NAMES)
+def test_incomplete_search_fails(name):
+    lines = search_log().splitlines()
+    last = max(index for index, line in enumerate(lines) if line.startswith(f"cmp_{name} "))
     with pytest.raises(SystemExit):
-        cmp_offset.offsets(search_log(steps=cmp_offset.STEPS - 1, common=((0.5, 0.5),) * (cmp_offset.STEPS - 1)), VDD)
+        cmp_offset.offsets("\n".join(lines[:last] + lines[last + 1:]) + "\n", VDD)
 
 
 def test_empty_log_fails():
@@ -98,7 +122,7 @@ def test_simulator_error_fails():
         cmp_offset.offsets("Error: no such vector v(qstage)\n" + search_log(), VDD)
 
 
-@pytest.mark.parametrize("stage, flash", [(0.31, 0.30), (0.15, 0.14)])
+@pytest.mark.parametrize("stage, flash", [(0.31, 0.30), (0.15, 0.46), (-0.01, 0.30), (0.15, 0.14)])
 def test_threshold_outside_the_span_fails(stage, flash):
     with pytest.raises(SystemExit):
         cmp_offset.offsets(search_log(stage=stage, flash=flash), VDD)
@@ -110,50 +134,93 @@ def test_op_amp_that_does_not_hold_the_level_fails():
 
 
 def test_decisions_that_disagree_fail():
-    log = search_log(stage=0.1550)
-    steps = log.splitlines()
-    first = steps[0].split()
+    lines = search_log(stage=0.1550).splitlines()
+    first = lines[0].split()
+    assert first[0] == "cmp_stage"
     first[3] = f"{-VDD:g}"  # low at 160 mV, 3 mV above the highs that follow
     first[4] = "0.160"
-    steps[0] = " ".join(first)
+    lines[0] = " ".join(first)
     with pytest.raises(SystemExit):
-        cmp_offset.offsets("\n".join(steps) + "\n", VDD)
+        cmp_offset.offsets("\n".join(lines) + "\n", VDD)
 
 
-@pytest.mark.parametrize("late", ["level", "decision"])
-def test_reading_away_from_the_strobe_fails(late):
-    times = [(cmp_offset.strobe(step) - 0.1, cmp_offset.strobe(step) + cmp_offset.READ_DECISION + 0.01)
-             for step in range(cmp_offset.STEPS)]
-    strobe = cmp_offset.strobe(3)
-    times[3] = (strobe + 0.3, times[3][1]) if late == "level" else (times[3][0], strobe + 5.0)
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("level", [0.475, 0.526])
+def test_output_common_mode_away_from_vcm_fails(name, level):
+    common = {other: [0.5] * cmp_offset.STEPS for other in NAMES}
+    common[name][2] = level
+    with pytest.raises(SystemExit):
+        cmp_offset.offsets(search_log(common=common), VDD)
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("change", ["level early", "level late", "decision early", "decision late"])
+def test_reading_away_from_the_clock_edge_fails(name, change):
+    times = normal_times()
+    level, sampled, strobed, decision = times[name][3]
+    shift = {"level early": (-0.3, 0), "level late": (0.7, 0), "decision early": (0, -1.0), "decision late": (0, 5.0)}[change]
+    times[name][3] = (level + shift[0], sampled, strobed, decision + shift[1])
+    with pytest.raises(SystemExit):
+        cmp_offset.offsets(search_log(times=times), VDD)
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("order", ["sampled before the read", "strobe before sampling", "decision read too soon"])
+def test_strobe_out_of_order_fails(name, order):
+    times = normal_times()
+    level, sampled, strobed, decision = times[name][4]
+    times[name][4] = {"sampled before the read": (level, level - 0.1, strobed, decision),
+                      "strobe before sampling": (level, sampled, sampled - 0.2, decision),
+                      "decision read too soon": (level, sampled, decision - 1.0, decision)}[order]
     with pytest.raises(SystemExit):
         cmp_offset.offsets(search_log(times=times), VDD)
 
 
 # DECK
 
-def pulse(deck, name):
-    found = re.search(rf"(?m)^{name} \S+ 0 PULSE\(0 \S+ ([\d.]+)n ([\d.]+)n ([\d.]+)n ([\d.]+)n ([\d.]+)n\)", deck)
-    return [float(value) for value in found.groups()]
+@pytest.fixture
+def deck(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt selpa_sacmp inp inn refp refn clk q qb vdd vss\n.ends\n"
+                       ".SUBCKT selpa_clkgen clk pd phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb stb1 stb2 vdd vss\n.ends\n")
+    return cmp_offset.deck("header.spice", netlist)
 
 
-def test_other_strobe_falls_just_before_each_strobe():
-    deck = cmp_offset.deck("header.spice", "cells.spice")
-    delay, rise, fall, high, period = pulse(deck, "Vstrobe")
-    other_delay, other_rise, other_fall, other_high, other_period = pulse(deck, "Vother")
-    assert (delay, period, other_period) == (cmp_offset.FIRST_STROBE, cmp_offset.PERIOD, cmp_offset.PERIOD)
-    other_low = other_delay + other_rise + other_high + other_fall
-    assert delay - other_low == pytest.approx(0.5)
-    assert other_delay + period - (delay + rise + high + fall) == pytest.approx(0.1)
+def test_clock_is_the_converter_benches_clock(deck):
+    found = re.search(r"(?m)^Vclk clk_source 0 PULSE\(0 \{vdd\} ([\d.]+)n ([\d.]+)n ([\d.]+)n ([\d.]+)n ([\d.]+)n\)$", deck)
+    delay, rise, fall, high, period = (float(value) for value in found.groups())
+    assert (delay, rise, fall, period) == (cmp_offset.FIRST_EDGE, 0.2, 0.2, 50.0)
+    assert high + (rise + fall) / 2 == pytest.approx(25.0)
+    assert re.search(r"(?m)^Rclk clk_source clk 50$", deck)
+    assert re.search(r"(?m)^Xclk clk pd phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb stb1 stb2 vdd vss selpa_clkgen$", deck)
 
 
-def test_deck_reads_each_strobe_in_order():
-    deck = cmp_offset.deck("header.spice", "cells.spice")
+def test_each_network_runs_on_its_converter_phases(deck):
+    # Stage 1 samples in phi1 and amplifies in phi2, stage 4 the other way round (port order of
+    # selpa_mdac: ... h l phis phisb phise phiseb phia phiab ...).
+    assert re.search(r"(?m)^Xs1 vinp vinn o1p o1n vss vdd phi1 phi1b phi1e phi1eb phi2 phi2b ", deck)
+    assert re.search(r"(?m)^Xs4 o3p o3n o4p o4n vss vdd phi2 phi2b phi2e phi2eb phi1 phi1b ", deck)
+    assert re.search(r"(?m)^Xstageh o1p o1n r575 r425 stb2 qstage qstageb ", deck)
+    assert re.search(r"(?m)^Xflash2 o4p o4n r650 r350 stb1 qflash qflashb ", deck)
+    assert "v(phi2e) gt half" in deck and "v(stb2) lt half" in deck
+    assert "v(phi1e) gt half" in deck and "v(stb1) lt half" in deck
+
+
+def test_deck_reads_each_level_at_its_clock_edge(deck):
     assert f"repeat {cmp_offset.STEPS}" in deck
     first = float(re.search(r"(?m)^let read = ([\d.e+-]+)$", deck)[1]) * 1e9
-    assert first == pytest.approx(cmp_offset.FIRST_STROBE - cmp_offset.READ_LEVEL)
+    assert first == pytest.approx(cmp_offset.level_edge("stage", 0))
+    assert cmp_offset.level_edge("flash", 2) - cmp_offset.level_edge("stage", 2) == pytest.approx(25.0)
+    assert cmp_offset.level_edge("stage", 3) - cmp_offset.level_edge("stage", 2) == pytest.approx(50.0)
     stop = float(re.search(r"(?m)^tran 1n ([\d.]+)n$", deck)[1])
-    assert stop > cmp_offset.strobe(cmp_offset.STEPS - 1) + cmp_offset.READ_DECISION
+    assert stop > cmp_offset.level_edge("flash", cmp_offset.STEPS - 1) + cmp_offset.DECIDE
+
+
+def test_schematics_fill_in_only_the_missing_cells():
+    included = cmp_offset.schematics(".subckt selpa_clkgen clk pd\n.ends\n.SUBCKT SELPA_BOOTSW in out\n.ends\n")
+    names = re.findall(r"(?m)^\.include \S+/spice/(\w+)\.spice$", included)
+    assert names == ["selpa_subdac", "selpa_mdac1", "selpa_mdac"]
+    assert len(re.findall(r"(?m)^\.include ", cmp_offset.schematics(""))) == len(cmp_offset.SCHEMATICS) + 1
 
 
 # COMMAND

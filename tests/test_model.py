@@ -58,6 +58,19 @@ def test_stage1_gain_error_shows_in_its_own_region_only(tmp_path):
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_stage4_takes_its_own_set_and_stage3_the_mdac_set(tmp_path):
+    # 2 % more gain in stage 4's middle region puts its residue at +-0.3036 V for +-18.6 mV at the
+    # input (stage-4 input +-0.1488 V), across the outer flash thresholds. The same error in the
+    # MDAC set moves +-36.5 mV: stage 3 then gives +0.3038 V, above its upper threshold.
+    samples = [0.0186, -0.0186, 0.0365, -0.0365]
+    assert [ideal_code(value) for value in samples] == [32, 31, 33, 30]
+    stage4 = parameters_with(tmp_path / "stage4.params", stage4_gain_zero=2.04)
+    assert model_run.model_codes(stage4, samples, tmp_path) == [33, 30, 33, 30]
+    mdac = parameters_with(tmp_path / "mdac.params", mdac_gain_zero=2.04)
+    assert model_run.model_codes(mdac, samples, tmp_path) == [33, 30, 34, 29]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_comparator_offset_moves_the_decision_not_the_code(tmp_path):
     # Within the redundancy a threshold 50 mV off changes D1 but the code stays ideal.
     shifted = parameters_with(tmp_path / "shifted.params", stage_offset_high=0.05)
@@ -66,12 +79,14 @@ def test_comparator_offset_moves_the_decision_not_the_code(tmp_path):
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
-@pytest.mark.parametrize("damage", ["missing", "garbled", "unknown", "twice", "absent"])
+@pytest.mark.parametrize("damage", ["missing", "missing stage 4", "garbled", "unknown", "twice", "absent"])
 def test_bad_parameter_file_stops_the_model(tmp_path, damage):
     text = IDEAL.read_text()
     path = tmp_path / "bad.params"
     if damage == "missing":
         path.write_text(text.replace("mdac_settle 0\n", ""))
+    elif damage == "missing stage 4":
+        path.write_text(text.replace("stage4_offset_plus 0\n", ""))
     elif damage == "garbled":
         path.write_text(text.replace("mdac_settle 0\n", "mdac_settle 0.1x\n"))
     elif damage == "unknown":
@@ -100,22 +115,28 @@ def test_read_codes_rejects_a_short_or_garbled_file(tmp_path):
 
 # PARAMETERS FROM THE BLOCK RUNS
 
-def block_log(gain1, offset1, settle1, gain2, offset2, settle2):
-    """Echo lines of a stage run whose stages follow the model's equations exactly."""
+def block_log(gain1, offset1, settle1, gain2, offset2, settle2, gain4=None, offset4=None, settle4=0.0):
+    """Echo lines of a stage run whose stages follow the model's equations exactly.
+
+    Stage 4 is fed 2 mV below stage 1's ideal residue, as a source that is not stage 1."""
     def stage(volts, decision, gain, offset, settle):
         return (1 - settle) * (gain[decision] * (volts - decision * 0.3) + offset[decision])
 
+    gain4, offset4 = gain4 or gain2, offset4 or offset2
     values = {}
     for k, (volts, first, second) in enumerate(model_blocks.SEQUENCE, model_blocks.FIRST):
         values[f"vi{k}"] = volts
         values[f"vo{k}"] = stage(volts, first, gain1, offset1, settle1)
         values[f"vq{k}"] = stage(values[f"vo{k}"], second, gain2, offset2, settle2)
+        values[f"vx{k}"] = 2 * (volts - first * 0.3) - 0.002
+        values[f"vy{k}"] = stage(values[f"vx{k}"], second, gain4, offset4, settle4)
     last = model_blocks.SETTLED_SAMPLE
     values["window1"] = values[f"vo{last}"]
-    values["window2"] = values[f"vq{last}"]
     values[f"vo{last}"] /= 1 - settle1
     values[f"vq{last}"] = stage(values[f"vo{last}"], 1, gain2, offset2, 0)
     values["window2"] = (1 - settle2) * values[f"vq{last}"]
+    values[f"vy{last}"] = stage(values[f"vx{last}"], 1, gain4, offset4, 0)
+    values["window4"] = (1 - settle4) * values[f"vy{last}"]
     return "\n".join(f"block {name} {value:.9g}" for name, value in values.items()) + "\n"
 
 
@@ -123,24 +144,31 @@ GAIN1 = {-1: 1.990, 0: 2.010, 1: 2.004}
 OFFSET1 = {-1: -0.003, 0: 0.0005, 1: 0.004}
 GAIN2 = {-1: 2.006, 0: 1.996, 1: 2.012}
 OFFSET2 = {-1: 0.002, 0: -0.001, 1: -0.0035}
+GAIN4 = {-1: 1.994, 0: 2.008, 1: 1.998}
+OFFSET4 = {-1: -0.0015, 0: 0.0025, 1: 0.001}
 
 
 def test_stage_parameters_recover_known_gains_offsets_and_settling():
-    values = model_blocks.block_values(block_log(GAIN1, OFFSET1, 0.002, GAIN2, OFFSET2, -0.001))
+    values = model_blocks.block_values(block_log(GAIN1, OFFSET1, 0.002, GAIN2, OFFSET2, -0.001, GAIN4, OFFSET4, 0.0007))
     found = model_blocks.stage_parameters(values)
     for decision, region in model_blocks.REGIONS.items():
         assert found[f"stage1_gain_{region}"] == pytest.approx(GAIN1[decision], abs=1e-6)
         assert found[f"stage1_offset_{region}"] == pytest.approx(OFFSET1[decision], abs=1e-6)
         assert found[f"mdac_gain_{region}"] == pytest.approx(GAIN2[decision], abs=1e-6)
         assert found[f"mdac_offset_{region}"] == pytest.approx(OFFSET2[decision], abs=1e-6)
+        assert found[f"stage4_gain_{region}"] == pytest.approx(GAIN4[decision], abs=1e-6)
+        assert found[f"stage4_offset_{region}"] == pytest.approx(OFFSET4[decision], abs=1e-6)
     assert found["stage1_settle"] == pytest.approx(0.002, abs=1e-7)
     assert found["mdac_settle"] == pytest.approx(-0.001, abs=1e-7)
+    assert found["stage4_settle"] == pytest.approx(0.0007, abs=1e-7)
 
 
 def test_block_values_reject_a_missing_or_garbled_value():
     log = block_log(GAIN1, OFFSET1, 0, GAIN2, OFFSET2, 0)
     with pytest.raises(model_blocks.BlockError):
         model_blocks.block_values(log.replace("block vq5", "block other"))
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.block_values(log.replace("block window4", "block window3"))
     with pytest.raises(model_blocks.BlockError):
         model_blocks.block_values(log.replace("block window1 ", "block window1 $&"))
     with pytest.raises(model_blocks.BlockError):
@@ -173,6 +201,16 @@ def test_model_error_is_the_largest_difference_in_either_direction():
         ramp.model_error([1, 2], [1])
     with pytest.raises(measure.MeasureError):
         ramp.model_error([], [])
+
+
+def test_differing_samples_count_every_difference_in_either_direction():
+    assert ramp.differing_samples([1, 2, 3, 4, 7], [1, 3, 3, 2, 7]) == 2
+    assert ramp.differing_samples([1, 3, 3, 2, 7], [1, 2, 3, 4, 7]) == 2
+    assert ramp.differing_samples([5, 6], [5, 6]) == 0
+    with pytest.raises(measure.MeasureError):
+        ramp.differing_samples([1, 2], [1])
+    with pytest.raises(measure.MeasureError):
+        ramp.differing_samples([], [])
 
 
 def test_ramp_samples_lie_between_the_transitions():
