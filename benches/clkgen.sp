@@ -1,4 +1,4 @@
-* SELPA clock generator: non-overlap, early lead and strobe timing
+* SELPA clock generator: non-overlap, early lead, strobe timing and hold after the strobe
 .include ../spice/selpa_clkgen.spice
 
 vdd vdd 0 {vdd}
@@ -37,17 +37,22 @@ meas tran s1r when v(stb1)=$&half rise=3
 meas tran e2f when v(phi2e)=$&half fall=3
 meas tran s2r when v(stb2)=$&half rise=3
 meas tran q2r when v(phi2)=$&half rise=3
+meas tran q2f when v(phi2)=$&half fall=3
 let gap12 = 1e9*(p2r - p1f)
 let gap21 = 1e9*(p1r - p2f)
 let lead = 1e9*(q1f - e1f)
 let strobe1 = 1e9*(s1r - e1f)
 let strobe2 = 1e9*(s2r - e2f)
 let window = 1e9*(q2r - s1r)
+let hold1 = 1e9*(q1f - s1r)
+let hold2 = 1e9*(q2f - s2r)
 echo "nonoverlap_ns = $&gap12"
 echo "nonoverlap_ns = $&gap21"
 echo "lead_ns = $&lead"
 echo "strobe_after_sample_ns = $&strobe1"
 echo "strobe_after_sample_ns = $&strobe2"
 echo "decision_window_ns = $&window"
+echo "hold_after_strobe_ns = $&hold1"
+echo "hold_after_strobe_ns = $&hold2"
 .endc
 .end

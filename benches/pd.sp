@@ -16,9 +16,12 @@ vclk_src clk_src 0 0
 vpd_src pd_src 0 {vdd}
 
 * The supplies' currents are read from a transient, because a failed operating point would
-* quietly hand over a transient one with the latches undecided.
-.tran 1n 2u
-.meas tran idda avg i(vdda) from=1u to=2u
-.meas tran iddd avg i(vddd) from=1u to=2u
+* quietly hand over a transient one with the latches undecided. They are static from the first
+* nanoseconds, so the average over 100 to 200 ns equals that over 1 to 2 us.
+.tran 1n 200n
+.meas tran idda avg i(vdda) from=100n to=200n
+.meas tran iddd avg i(vddd) from=100n to=200n
+.meas tran idda_ua param='-idda * 1e6'
+.meas tran iddd_ua param='-iddd * 1e6'
 .meas tran idd_ua param='-(idda + iddd) * 1e6'
 .end

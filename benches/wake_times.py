@@ -6,6 +6,8 @@ import numpy as np
 
 import adc_measure as measure
 
+LATENCY = 3  # clock cycles from a sample to its code at the output
+
 
 def wake_codes(table, vdd, rising=False):
     """(release of pd, sampling edges after it, codes at those edges) of a wake-up run."""
@@ -32,6 +34,10 @@ def work():
     table = measure.read_table(folder / options.file)
     release, edges, codes = wake_codes(table, vdd, options.edge == "rise")
     settled, final = measure.settle_time(edges, codes)
+    standing = int(np.count_nonzero(edges >= settled))
+    if standing <= LATENCY:
+        raise measure.MeasureError(f"the run ends {standing} codes after the codes settle, where more than "
+                                   f"the latency of {LATENCY} are needed to call them settled")
     first, lasting = measure.valid_rise(measure.column(table, "time"), measure.column(table, "v(valid)"), vdd)
     if first < release:
         raise measure.MeasureError("data-valid is high before pd is released")

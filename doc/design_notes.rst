@@ -603,3 +603,180 @@ change had passed. We did not trace the failing edge further. The trapezoidal ru
 ring at sharp edges while gear damps them, so the power deck now takes gear. It gave 3.243 mW at
 tt against 3.245 mW with the trapezoidal rule before the change, in 9.4 minutes (`signoff sim`,
 2026-12-23). The wake-up, ramp and sine runs keep the trapezoidal rule, and their logic is RTL.
+
+Thresholds, power-down and run time
+===================================
+
+These notes come from `signoff sim` runs of 2026-12-24 with stage 1 extracted (its merged
+netlist once that existed) and the other analog blocks from their schematics, unless a note says
+otherwise.
+
+Comparators decided as their stage let go
+-----------------------------------------
+
+Each strobe rose 0.38 ns after its early phase fell (0.46 ns at ss_cold, 0.34 at ff_hot), and
+the phase itself fell 0.38 ns after the early phase, so the strobe and the opening of the
+feedback switch of the stage that drives the comparators came within a few picoseconds of each
+other. The op-amp then left its residue while the latch was still deciding. We ran the sine
+bench's tone (61 cycles, -0.5 dBFS) with every stage output, decision and early phase saved
+(bench thresholds) and read each comparator's threshold as the level, held at the sampling
+instant, that best parts its decisions. The converter and its codes were those of the last
+landing (runs of 2026-12-24, stage 1 extracted by Magic):
+
+=======================  ====================  ====================  ====================
+figure                   tt                    ss_cold               ff_hot
+=======================  ====================  ====================  ====================
+SNDR, ideal quantizer    36.66, 37.32 dB       34.39, 37.29 dB       37.22, 37.34 dB
+codes off the ideal      63 of 128             107 of 128            34 of 128
+stage 1 thresholds       +151, -151 mV         +166, -192 mV         +151, -151 mV
+stage 2 thresholds       +164, -164 mV         +197, -198 mV         +149, -149 mV
+stage 3 thresholds       +206, -206 mV         +242, -262 mV         +164, -159 mV
+stage 4 thresholds       +174, -173 mV         +213, -213 mV         +154, -166 mV
+outer flash comparators  never fired (±343)    never fired (±459)    never fired (±318)
+middle flash comparator  -0.1 mV               -1.9 mV               -0.2 mV
+=======================  ====================  ====================  ====================
+
+The figure in brackets is the largest level that the flash saw. At ss_cold the codes were off
+by up to three, because a stage threshold 110 mV out uses most of the redundancy. The low tone
+of the review (13 cycles, -1 dBFS, bench thresholds_low) gave 33.43 dB at ss_cold against
+37.85 dB for the ideal quantizer, with the stage-3 thresholds at +264 and -255 mV.
+
+The fix is in the clock generator. The phase now rises with the early tap and falls with the
+late one, while the early phase follows the early tap on both edges, and the lead is about 2 ns
+(2.05 ns at tt, 2.32 ns at ss_cold, 1.86 ns at ff_hot, long-L pair of 3.2 µm). The strobe still
+rises 0.33 to 0.45 ns after the early phase, once the next stage has sampled, and the stage
+holds its residue in closed loop for 1.68, 1.88 and 1.54 ns after the strobe (clkgen bench),
+where the latch needs 0.9 ns at tt and 1.3 ns at ss_cold to decide 5 mV. Before, both phase
+edges followed the late tap, so a longer lead would have cost the window twice. The window now
+ends 1.7 ns sooner at tt. mdac1 at tt gives gains of 1.9998 to 1.9999 and settle_err_pct
++0.001 % (before +0.009 %), and at ss_cold 1.9995 to 1.9998 and -0.103 % (before -0.091 %). The
+non-overlap is 0.86 ns at tt and 0.73 ns at ff_hot, against 0.95 and 0.82 before.
+
+
+Threshold search on the converter's timing
+------------------------------------------
+
+cmp_offset held its op-amp in closed loop through the whole search, with ideal phases and
+strobes, so it never saw the release. It now runs the product's clock generator from a 20 MHz
+clock through 50 Ω, the extracted stage 1 amplifying into stage 2's input network and its
+sub-ADC on stb2, and a stage-4 MDAC amplifying into the flash on stb1. Each bisection step is one
+MDAC cycle, so the feedback switch opens and the outputs reset at the real time after the strobe.
+The held level is read at the clock edge that ends the amplify phase, and the run checks that the
+sampling instant, the strobe and the decision come in that order.
+
+- On the old clock generator the new search reproduced R44: with a search widened to ±300 mV
+  (outside the product code) the nominal offsets were +38.9 / +164.0 mV (stage / flash) at tt,
+  +76.6 / +230.2 mV at ss_cold and +20.1 / +98.1 mV at ff_hot, where the old search gave +4.6 /
+  +2.0, +8.1 / +17.3 and +0.1 / -5.4 mV. Within 0.3 ns of the strobe at tt, o1 lost 25 mV
+  differential and o4 77 mV.
+- The wake-up left the output CM about 80 mV low for eight periods, and a CM error moves the
+  thresholds by up to 0.7 mV per mV, so each CMFB node is held at its steady state by an ideal
+  switch until 80 ns. The run fails if the output CM is more than 25 mV from vcm at a read.
+- Stage 2 is its input switches, capacitors and summing-node switches, with 120 fF standing for
+  its input pair. Its op-amp added a quarter to the run time.
+- reltol 1e-3 took 77 s against 108 s at 5e-4 at tt, and moved the stage threshold by less than
+  a search step. A run takes 50 to 90 s against 19 s before.
+
+On the new clock generator the nominal offsets are +1.3 / +1.9 mV at tt, +6.2 / +18.2 mV at
+ss_cold and -5.7 / -7.6 mV at ff_hot (runs of the search on the clock generator with gated
+drivers, whose timing is the one kept; see below).
+
+Stage 4 in the model
+--------------------
+
+Stage 4 drives the flash and no MDAC, so the model's block run now places it, fed through 50 Ω
+with stage 2's phases and decisions and loaded by the real flash, and the model gives it its own
+gains, offsets and settling error. Stage 3 drives an MDAC and a sub-ADC as stage 2 does, and keeps
+the stage-2 set. At tt stage 4 gave gains of 2.0049, 2.0064 and 2.0051 against 2.0052, 2.0078
+and 2.0056 for stage 2. The block run takes 32 s longer. The ramp bench now prints how many of
+its 128 samples differ between the model and the transistors (model_differing_samples). On the
+old clock generator with the new model it was 8 at tt, against 6 before. The transistors depart
+from the ideal code at samples 10, 101, 109 and 117, each with stage 4's input about 8 mV from its
+shifted threshold, and a single mirrored flash threshold pair moves the model on the others. With
+the old thresholds in the same model 4 samples differed.
+
+Time step too small with a long lead
+------------------------------------
+
+With the 2 ns lead every converter tone run stopped on "Timestep too small" at tt, ss_cold and
+ff_hot (0.06 to 1.64 µs), and so did the wake-up run at tt, under the trapezoidal rule at reltol
+2e-3. The same clock generator ran through with a short lead, and the wake-up run passed or
+stopped as the non-overlap device's length moved by 0.5 µm, so the failure is numerical. The
+first 0.8 µs of the tt tone, which had stopped at 0.61 µs, ran through without the relaxed trtol
+(252 s of CPU), with gear (186 s), with trtol 1 (252 s) and at reltol 1e-3 (160 s). The whole
+runs at reltol 1e-3 still stopped, the tt tone at 2.44 µs and the ss_cold ramp at 0.34 µs. On the
+first 0.6 µs of that ramp, which stops at 0.339 µs undamped (79 s), the trapezoidal rule with
+xmu 0.45 ran through in 116 s, xmu 0.4 in 115 s, gear in 158 s, and xmu 0.45 at reltol 2e-3 in
+96 s. The converter benches now take the trapezoidal rule with xmu 0.45 at reltol 1e-3.
+
+Power-down gating of the clock drivers
+--------------------------------------
+
+The converter draws 4.88 µA at ff_hot (vdda 2.753, vddd 2.129 µA), against the 4.0 µA that the
+plan asks for before the macro is drawn. The clock generator's off drivers draw about 1.2 µA of
+it. Three attempts, each on the pd bench at ff_hot:
+
+1. The off side of every stage gated onto rails cut in power-down, 80 µm headers of 0.2 µm
+   length and 32 µm footers for each phase, 48 and 8 µm for each strobe. No line floats, so no
+   keeper is needed. The converter drew 3.961 µA (vdda 2.7535, vddd 1.2075), the clock generator
+   about 0.26 µA of it. The phase rise grew from 62 to 149 ps at tt and the strobe rise from 208
+   to 277 ps. The wake-up run stopped at tt at 1.454 µs on a time step too small, and 20 fF on
+   each gated rail made it stop at 0.229 µs.
+2. Thick-oxide headers, which leak about 80 times less per µm. The stage-1 bench stopped at tt
+   (37.6 ns, at vrefp) and the clock bench's operating point failed at ss_cold.
+3. Thin headers as wide as the devices they gate. They leave 0.92 nA/µm at 0.13 µm and 0.49 nA/µm
+   at 0.2 µm, against 3.4 nA/µm ungated at ff_hot, so stacking helps little. Longer NMOS footers
+   leak more (1.29 nA/µm at 0.2 µm against 0.58 at 0.13 µm). About 100 nA stays whatever is
+   gated, mostly the gate leakage of the drivers that are on.
+
+The 4.0 µA target needs about 0.3 µA from the clock generator, and no thin-oxide arrangement that
+we found meets it without phase rises two to three times slower. None of the three is kept, and
+the item stays on the pending list. The gated rails were tried before the converter benches took
+reltol 1e-3, which may let the first attempt run through.
+
+Merged extracted netlists
+-------------------------
+
+`make merged` extracts each drawn cell with Magic from a configuration of its own under build/,
+then `layout/merge.py` joins the fingers of each device (same model, length, gate, bulk and
+drain and source pair) into one device with its widths, areas and perimeters summed and its
+fingers in ng. The op-amp goes from 173 fingers to 39 devices, stage 1 from 341 to 181, and the
+CMFB stays at 36.
+
+The kit's MOS models set the outer gate fringe capacitance to 2e-16/ng (NMOS) and 1e-16/ng (PMOS)
+per device, so a device of N fingers in one instance gets 1/N of the fringe that its fingers get
+apart. The merge alone raised the stage-1 op-amp's unity-gain frequency at tt from 100.2 to
+112.6 MHz. The merger therefore gives the lost fringe back as gate-source and gate-drain
+capacitors (named Cfr\_ and the device), with cfrw and dwq read from the kit's parameter file. A merged device then
+matches its fingers within 1e-8 in DC current, gate current and drain admittance over a 5 × 5 bias
+sweep. The drawn PCell device would be simulated with the smaller fringe, so we sign off on
+Magic's finger count, the more pessimistic of the two. opamp_ac leaves these capacitors out of
+the wiring that it adds, because the devices they belong to are already in its network.
+
+Timed at tt, each pair started together (runs of 2026-12-24, CPU time of `signoff sim`):
+
+======  ================  ========  ======================================================
+bench   Magic's netlists  merged    agreement
+======  ================  ========  ======================================================
+ramp    1524 s            961 s     all 128 codes the same
+sine    1381 s            890 s     127 of 128 codes the same, SNDR 36.66 against 36.80 dB
+wakeup  448 s             301 s     the same figures
+======  ================  ========  ======================================================
+
+The one sine sample that differs reads 15 against 14 with its fit at 14.30, near a transition.
+The ramp pair ran on the clock generator of the last landing, the sine and wakeup pairs on a copy
+of that landing with the merger. The difference was not traced further.
+
+Transients cut to their figures
+-------------------------------
+
+- pd is static within the first nanoseconds, so it now averages 100 to 200 ns of a 200 ns
+  transient in place of 1 to 2 µs of 2 µs. The currents agree to seven digits in every window
+  from 20 ns to 2 µs at ff_hot, and the long and the cut runs give the same idd_ua and split at
+  tt, ss_cold and ff_hot (0.8934, 0.5213 and 3.961 µA on the gated clock generator, and 4.882 µA at
+  ff_hot on the original one), in 21 to 25 s of CPU against 95 to 98 s.
+- wakeup now ends 1.75 µs after pd is released (the 1.5 µs limit, three cycles of latency and
+  two more codes) in place of 2.5 µs, and wake_times.py refuses a run that ends fewer than four
+  codes after they settle. On the original clock generator the old and the cut run gave the same
+  figures at tt and ss_cold (settle_us 0.1752, valid_us 0.9513, valid_margin_us 0.7761,
+  final_code 62).

@@ -264,3 +264,127 @@ finding below came with its failing case. No limit was eased.
      - Kick compensation on the signal gates 1.5 times that on the threshold gates; the
        remaining shift stays on the pending list with three attempts (design notes)
      - cmp_offset at every corner and at the crossing; the model's thresholds and the ramp
+
+Review of the plan for the drawn macro
+--------------------------------------
+
+The plan was extended to draw every leaf cell and assemble the whole macro with merged extracted
+netlists, and that extension was reviewed once by reading the plan, the locked rows, the sign-off
+tool's documentation and the netlists (R32 to R36). A second reading of the work orders against
+the tool's code and the benches gave R37 to R43. Held-out tones on the converter with stage 1
+extracted gave R44. Rows on cells that are not drawn yet close with those cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R32
+     - The routed standard cells and the analog cells both tap the substrate, and the kit's
+       extraction joins every tap, so a drawn macro with vssa and vssd has one ground net
+       where its reference has two ports
+     - Blocks LVS of the macro
+     - One ground pin, vss, on the drawn core and macro; analog and digital returns on separate
+       rails that meet only at that pin
+     - macro.toml LVS; pd_macro prints each supply's current
+     - Open, with the macro
+   * - R33
+     - selpa_core carries ideal wire capacitors and the gate netlist one capacitor a net from
+       the SPEF, which LVS refuses; drawing the clock generator would drop its line estimates
+     - Blocks LVS of the macro; removes a load from the benches
+     - An LVS view of kit devices only and a bench view with the estimates; the clock
+       generator's line estimates move to the bench view of every level that places it
+     - macro.toml LVS; the converter benches on the drawn clock generator
+     - Open, with the drawn clock generator and macro
+   * - R34
+     - Faults built with `make layout` only draw, so a fault's copy would simulate an old
+       merged netlist, and the nulling-resistor fault would go uncaught; `.ci/run` drew before
+       the flow
+     - Faults missed; the macro unbuildable in CI
+     - Make targets with file dependencies (flow, gates, layout, merged); layout faults build
+       through `merged`; stage-1 targets apart
+     - The layout faults in CI on a clean clone
+     - STATUS_R34
+   * - R35
+     - The converter transient is not dominated by the drawn op-amps, so merging alone will not
+       hold the budget as cells are drawn
+     - Blocks landing on a two-core machine
+     - Budget rebuilt from measured times: ramp, sine and wakeup at tt timed with Magic's and
+       with merged netlists; pd and wakeup transients cut to what their figures need;
+       `.ci/run` prints each configuration's CPU-minutes
+     - CPU-minutes of each configuration in CI's log and the README
+     - STATUS_R35
+   * - R36
+     - 4.87 µA of power-down current at ff_hot against 5 µA, with the clock generator's off
+       drivers at about 1.18 µA
+     - Margin of pd_current and the later pd rows
+     - The clock generator's phase drivers gated in power-down with keepers; pd benches print
+       vdda and vddd apart
+     - pd at every corner
+     - STATUS_R36
+   * - R37
+     - With `extracted` set in the configurations, `signoff extract` hands back that file, so
+       the merged target would read its own output and a fault's copy would pass with the old
+       netlist
+     - CI red on a clean clone; layout faults missed
+     - `make merged` extracts from a configuration of its own under build/ with no
+       `extracted` key; the merger refuses an input that Magic did not write or that is older
+       than its GDS
+     - The merger's tests; the layout faults through `merged` on a clean clone
+     - STATUS_R37
+   * - R38
+     - A row of kind analog fails while any cell its bench lists has no layout, and cmp_offset
+       and opamp_ac list undrawn cells
+     - The comparator and MDAC rows could never pass
+     - core.toml's benches list only drawn cells and add the schematics of the others themselves
+     - core.toml rows
+     - Open, with the drawn comparator and MDAC
+   * - R39
+     - opamp_ac builds the stage-2 network with fixed wire estimates, so the drawn MDAC's wiring
+       would never reach mdac_pm_dm
+     - Row judged off the drawn cell
+     - opamp_ac reads selpa_mdac's extracted wiring, with a test on a known netlist
+     - mdac_pm_dm at three corners
+     - Open, with the drawn MDAC
+   * - R40
+     - The last CI run took 200 CPU-minutes and the landed head 106.5 minutes on two cores, and
+       a pending row does not stop two cores from passing CI's 120 minutes
+     - Blocks landing on a two-core machine
+     - 180 CPU-minutes as the target; the clean-clone run that the README names runs on two
+       cores within 110 minutes, with no pending escape
+     - `.ci/run` prints CPU-minutes; the README names the two-core run
+     - STATUS_R40
+   * - R41
+     - With one vss and joined substrate taps, joining the analog and digital rails inside the
+       macro changes nothing that a check sees
+     - A planted fault that nothing catches
+     - The macro's fault is a pin on the wrong net (LVS) or on the wrong metal (LEF check)
+     - macro.toml's fault
+     - Open, with the macro
+   * - R42
+     - mdac1, bootsw and the model's block runs place the clock generator directly, so moving its
+       line estimates to the core alone would leave them without the phase-line loads
+     - Block benches with edges too fast
+     - The estimates move to the bench view of every level that places the clock generator
+     - mdac1, bootsw and the model's block runs with the drawn clock generator
+     - Open, with the drawn clock generator
+   * - R43
+     - ngspice's devices make no noise in a transient, so a noise figure from a seeded transient
+       would be zero or made up
+     - A datasheet figure not from a simulation
+     - Stage-1 noise from `.noise` runs of the extracted stage 1; the model's noise term from
+       them as a seeded source
+     - The datasheet's noise figure and its run
+     - Open, with the macro's datasheet views
+   * - R44
+     - STATUS_R44_CASE
+     - The specification's worst-corner SNDR not met by the transistors while the model
+       reported it met
+     - STATUS_R44_FIX
+     - STATUS_R44_RUN
+     - STATUS_R44

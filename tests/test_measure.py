@@ -200,6 +200,26 @@ def test_wake_script_refuses_valid_before_release(tmp_path):
     assert run_script("wake_times.py", tmp_path).returncode != 0
 
 
+@pytest.mark.parametrize("standing, passes", [(3, False), (4, True)])
+def test_wake_script_needs_the_settled_code_past_the_latency(tmp_path, standing, passes):
+    # Edges are read at 25 ns into each period, and the last two periods repeat the last code.
+    codes = [47] * 12 + [62] * (standing - 2)
+    columns = converter_waveform(codes, valid_from=6 * PERIOD, pd_until=2 * PERIOD + 10e-9)
+    write_table(tmp_path / "wake.dat", columns)
+    done = run_script("wake_times.py", tmp_path)
+    if passes:
+        assert done.returncode == 0, done.stderr
+        assert figures(done.stdout)["final_code"] == 62
+    else:
+        assert done.returncode != 0
+        assert "latency" in done.stderr
+
+
+def test_wake_script_refuses_a_garbled_file(tmp_path):
+    (tmp_path / "wake.dat").write_text((CASES / "garbled.dat").read_text())
+    assert run_script("wake_times.py", tmp_path).returncode != 0
+
+
 # SNDR
 
 def tone(cycles=61, count=128, amplitude=1.0, phase=0.3):
