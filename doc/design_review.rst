@@ -309,7 +309,7 @@ extracted gave R44. Rows on cells that are not drawn yet close with those cells.
      - Make targets with file dependencies (flow, gates, layout, merged); layout faults build
        through `merged`; stage-1 targets apart
      - The layout faults in CI on a clean clone
-     - STATUS_R34
+     - Closed: the three layout faults are caught through `merged`
    * - R35
      - The converter transient is not dominated by the drawn op-amps, so merging alone will not
        hold the budget as cells are drawn
@@ -318,7 +318,7 @@ extracted gave R44. Rows on cells that are not drawn yet close with those cells.
        with merged netlists; pd and wakeup transients cut to what their figures need;
        `.ci/run` prints each configuration's CPU-minutes
      - CPU-minutes of each configuration in CI's log and the README
-     - STATUS_R35
+     - Closed for stage 1: ramp 37 %, sine 36 %, wakeup 33 % less CPU merged; pd and wakeup cut (design notes)
    * - R36
      - 4.87 µA of power-down current at ff_hot against 5 µA, with the clock generator's off
        drivers at about 1.18 µA
@@ -326,7 +326,7 @@ extracted gave R44. Rows on cells that are not drawn yet close with those cells.
      - The clock generator's phase drivers gated in power-down with keepers; pd benches print
        vdda and vddd apart
      - pd at every corner
-     - STATUS_R36
+     - Open: 4.88 µA at ff_hot after three attempts (pending list)
    * - R37
      - With `extracted` set in the configurations, `signoff extract` hands back that file, so
        the merged target would read its own output and a fault's copy would pass with the old
@@ -336,7 +336,7 @@ extracted gave R44. Rows on cells that are not drawn yet close with those cells.
        `extracted` key; the merger refuses an input that Magic did not write or that is older
        than its GDS
      - The merger's tests; the layout faults through `merged` on a clean clone
-     - STATUS_R37
+     - Closed: the merger refuses all three and its tests show it
    * - R38
      - A row of kind analog fails while any cell its bench lists has no layout, and cmp_offset
        and opamp_ac list undrawn cells
@@ -382,9 +382,17 @@ extracted gave R44. Rows on cells that are not drawn yet close with those cells.
      - The datasheet's noise figure and its run
      - Open, with the macro's datasheet views
    * - R44
-     - STATUS_R44_CASE
+     - Held-out tones at -1 dBFS against an ideal quantizer gave 34.04 / 37.29 dB at ss_cold
+       (9.53 MHz) and 33.43 / 36.51 dB (2.03 MHz), where the model gave 37.32 dB. The strobe
+       rose as the driving stage's feedback opened, o4 fell by 100 to 170 mV within 0.5 ns, the
+       outer flash comparators never fired and the stage thresholds moved out to ±0.26 V.
+       cmp_offset, whose op-amp drove through the decision, did not see it
      - The specification's worst-corner SNDR not met by the transistors while the model
        reported it met
-     - STATUS_R44_FIX
-     - STATUS_R44_RUN
+     - The phase falls about 2 ns after the early phase and 1.5 to 1.9 ns after the strobe, so
+       every comparator decides while its stage holds the residue in closed loop; cmp_offset
+       runs on the product's clock generator with its stage released at the real strobe, and
+       the model takes its thresholds
+     - Bench thresholds (tone with each threshold) at every corner before and after, outside
+       CI; cmp_offset and the model at every corner in CI
      - STATUS_R44
