@@ -7,8 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 IDEAL_MV = {"stage": 150.0, "flash": 300.0}
-SPAN_MV = 150.0
-STEPS = 7
+SPAN_MV = 300.0  # the released op-amps move the outer flash threshold out by up to 230 mV at ss_cold
+STEPS = 8
 HOLD_TOLERANCE = (0.05, 10.0)  # fraction of the level, plus mV
 DISAGREEMENT_MV = 1.0
 VCM = 0.5

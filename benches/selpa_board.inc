@@ -4,17 +4,18 @@
 
 * SIMULATOR TOLERANCE
 * The codes need the residues to about 1 mV, far above the default tolerance. A wake-up run at
-* ff_hot gave the same codes and times at 2e-3 as at 1e-3 with a quarter fewer time points.
+* ff_hot gave the same codes and times at 2e-3 as at 1e-3 with a quarter fewer time points. On
+* the ramp at ss_cold, 8 of 128 samples that lie within about a millivolt of a transition read
+* the neighbouring code at one tolerance or the other, and neither run misses a code.
 .option reltol=2e-3
 
 * The bridges of the RTL logic make the simulator cut trtol to 1 for the whole circuit, which
 * nearly doubles the time points. The logic's edges are break points anyway.
 .option xtrtol=7
 
-* Gear, because the trapezoidal rule stopped on a time step too small in ramp and tone runs at
-* every corner once the clock generator's lead had grown to 2 ns, at reltol 2e-3 and 1e-3 and with
-* xmu 0.45 alike. It costs about 40 % more time.
-.option method=gear
+* The trapezoidal rule took 27 % less time than gear on the power bench at tt with the same
+* power to 0.1 %. The codes need no more. The stage-1 bench takes the same rule (see its deck).
+.option method=trap
 
 * At ss_cold the leakage is too small to hold the nodes that every switch leaves open, and with
 * trtol at 7 the run stopped on a time step too small. 1 Tohm a node holds them and moves a

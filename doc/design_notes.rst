@@ -641,17 +641,20 @@ by up to three, because a stage threshold 110 mV out uses most of the redundancy
 of the review (13 cycles, -1 dBFS, bench thresholds_low) gave 33.43 dB at ss_cold against
 37.85 dB for the ideal quantizer, with the stage-3 thresholds at +264 and -255 mV.
 
-The fix is in the clock generator. The phase now rises with the early tap and falls with the
-late one, while the early phase follows the early tap on both edges, and the lead is about 2 ns
-(2.05 ns at tt, 2.32 ns at ss_cold, 1.86 ns at ff_hot, long-L pair of 3.2 µm). The strobe still
-rises 0.33 to 0.45 ns after the early phase, once the next stage has sampled, and the stage
-holds its residue in closed loop for 1.68, 1.88 and 1.54 ns after the strobe (clkgen bench),
+We tried to repair it in the clock generator, and the repair is not kept. The phase was made to
+rise with the early tap and fall with the late one, while the early phase followed the early tap
+on both edges, and the lead grew to about 2 ns (long-L pair of 3.2 µm: 2.05 ns at tt, 2.32 ns at
+ss_cold, 1.86 ns at ff_hot). The strobe still rose 0.33 to 0.45 ns after the early phase, and the
+stage held its residue in closed loop for 1.68, 1.88 and 1.54 ns after the strobe (clkgen bench),
 where the latch needs 0.9 ns at tt and 1.3 ns at ss_cold to decide 5 mV. Before, both phase
-edges followed the late tap, so a longer lead would have cost the window twice. The window now
-ends 1.7 ns sooner at tt. mdac1 at tt gives gains of 1.9998 to 1.9999 and settle_err_pct
-+0.001 % (before +0.009 %), and at ss_cold 1.9995 to 1.9998 and -0.103 % (before -0.091 %). The
-non-overlap is 0.86 ns at tt and 0.73 ns at ff_hot, against 0.95 and 0.82 before.
-
+edges followed the late tap, so a longer lead would have cost the window twice. The window ended
+1.7 ns sooner at tt. mdac1 gave gains of 1.9998 to 1.9999 and settle_err_pct +0.001 % at tt
+(before +0.009 %), and 1.9995 to 1.9998 and -0.103 % at ss_cold (before -0.091 %), with a
+non-overlap of 0.86 ns at tt and 0.73 ns at ff_hot. With it the threshold search gave +1.3 /
++1.9 mV (stage / flash) at tt, +6.2 / +18.2 mV at ss_cold and -5.7 / -7.6 mV at ff_hot. But the
+converter runs on it stopped on a time step too small (next note), so no converter figure exists
+for it, and the clock generator and the converter benches are those of the last landing. The
+item stays on the pending list with the figures above.
 
 Threshold search on the converter's timing
 ------------------------------------------
@@ -664,8 +667,7 @@ MDAC cycle, so the feedback switch opens and the outputs reset at the real time 
 The held level is read at the clock edge that ends the amplify phase, and the run checks that the
 sampling instant, the strobe and the decision come in that order.
 
-- On the old clock generator the new search reproduced R44: with a search widened to ±300 mV
-  (outside the product code) the nominal offsets were +38.9 / +164.0 mV (stage / flash) at tt,
+- The new search reproduced R44: with its span widened to ±300 mV the nominal offsets were +38.9 / +164.0 mV (stage / flash) at tt,
   +76.6 / +230.2 mV at ss_cold and +20.1 / +98.1 mV at ff_hot, where the old search gave +4.6 /
   +2.0, +8.1 / +17.3 and +0.1 / -5.4 mV. Within 0.3 ns of the strobe at tt, o1 lost 25 mV
   differential and o4 77 mV.
@@ -677,9 +679,10 @@ sampling instant, the strobe and the decision come in that order.
 - reltol 1e-3 took 77 s against 108 s at 5e-4 at tt, and moved the stage threshold by less than
   a search step. A run takes 50 to 90 s against 19 s before.
 
-On the new clock generator the nominal offsets are +1.3 / +1.9 mV at tt, +6.2 / +18.2 mV at
-ss_cold and -5.7 / -7.6 mV at ff_hot (runs of the search on the clock generator with gated
-drivers, whose timing is the one kept; see below).
+On the clock generator that is kept, the search now spans ±300 mV in eight steps (2.3 mV, as
+before), and its nominal offsets are +29.4 / +140.5 mV at tt, +78.8 / +201.9 mV at ss_cold and
++15.3 / +81.6 mV at ff_hot (runs of 2026-12-24, merged stage 1). The model takes these, so it
+carries the thresholds that the converter sees.
 
 Stage 4 in the model
 --------------------
@@ -701,13 +704,19 @@ Time step too small with a long lead
 With the 2 ns lead every converter tone run stopped on "Timestep too small" at tt, ss_cold and
 ff_hot (0.06 to 1.64 µs), and so did the wake-up run at tt, under the trapezoidal rule at reltol
 2e-3. The same clock generator ran through with a short lead, and the wake-up run passed or
-stopped as the non-overlap device's length moved by 0.5 µm, so the failure is numerical. The
-first 0.8 µs of the tt tone, which had stopped at 0.61 µs, ran through without the relaxed trtol
-(252 s of CPU), with gear (186 s), with trtol 1 (252 s) and at reltol 1e-3 (160 s). The whole
-runs at reltol 1e-3 still stopped, the tt tone at 2.44 µs and the ss_cold ramp at 0.34 µs. On the
-first 0.6 µs of that ramp, which stops at 0.339 µs undamped (79 s), the trapezoidal rule with
-xmu 0.45 ran through in 116 s, xmu 0.4 in 115 s, gear in 158 s, and xmu 0.45 at reltol 2e-3 in
-96 s. The converter benches now take the trapezoidal rule with xmu 0.45 at reltol 1e-3.
+stopped as the non-overlap device's length moved by 0.5 µm (2.2 or 2.7 µm), so the failure is
+numerical. Short runs of the first 0.6 to 0.8 µs ran through with other settings: the tt tone,
+which had stopped at 0.61 µs, without the relaxed trtol (252 s of CPU), with gear (186 s), with
+trtol 1 (252 s) and at reltol 1e-3 (160 s); the ss_cold ramp, which had stopped at 0.339 µs,
+with xmu 0.45 (116 s), xmu 0.4 (115 s) and gear (158 s). The whole runs did not:
+
+- reltol 1e-3: the tt tone stopped at 2.44 µs and the ss_cold ramp at 0.34 µs.
+- reltol 1e-3 and xmu 0.45: the tt ramp stopped at 0.338 µs and the low tone at ss_cold at
+  1.24 µs.
+- gear at reltol 2e-3: the ff_hot ramp stopped at 0.137 µs and the tt tone at 0.94 µs.
+
+So the lead circuit itself must change (a chain of short delay stages with sharp edges, in place
+of one 3.2 µm inverter), which was not done in this round.
 
 Power-down gating of the clock drivers
 --------------------------------------
@@ -731,8 +740,8 @@ it. Three attempts, each on the pd bench at ff_hot:
 
 The 4.0 µA target needs about 0.3 µA from the clock generator, and no thin-oxide arrangement that
 we found meets it without phase rises two to three times slower. None of the three is kept, and
-the item stays on the pending list. The gated rails were tried before the converter benches took
-reltol 1e-3, which may let the first attempt run through.
+the item stays on the pending list. The gated rails stopped the converter runs the same way as
+the long lead (previous note).
 
 Merged extracted netlists
 -------------------------

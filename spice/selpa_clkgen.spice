@@ -13,27 +13,23 @@ XMg1n3 a1 pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMg1p1 a1 clkb g1_s1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; three in series, slow rise adds to the gap
 XMg1p2 g1_s1 phi2 g1_s2 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series stack
 XMg1p3 g1_s2 pd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series stack
-XMd1an a1b a1 vss vss sg13_lv_nmos w=0.3u l=2.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L sets the non-overlap delay, 0.86 ns at tt and 0.73 ns at ff_hot
+XMd1an a1b a1 vss vss sg13_lv_nmos w=0.3u l=1.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L sets the non-overlap delay, 1.03 ns at tt
 XMd1ap a1b a1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long L, 2x N
 XMd1bn x1e a1b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the edge
 XMd1bp x1e a1b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2x N
-XMd1cn x1eb x1e vss vss sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L sets the lead, about 2 ns at tt, so the comparators decide before the phase falls
-XMd1cp x1eb x1e vdd vdd sg13_lv_pmos w=0.6u l=3.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long L, 2x N
-XMd1dn x1l x1eb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the edge
+XMd1cn x1eb x1e vss vss sg13_lv_nmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L sets the early-phase lead
+XMd1cp x1eb x1e vdd vdd sg13_lv_pmos w=0.6u l=0.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long L, 2x N
+XMd1dn x1l x1eb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the edge, drives two NAND and a strobe
 XMd1dp x1l x1eb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2x N
 
 * PHASE 1 DRIVERS
-* The phase rises with the early tap and falls with the late one, while the early phase follows
-* the early tap. So the early phase ends the next stage's sample about 2 ns before this phase
-* opens the feedback of the stage that drives the comparators, and the comparators, strobed
-* 0.4 ns after the early phase, decide while that stage still holds its residue in closed loop.
 * Every device wider than 6 um is split into fingers of 3.5 to 5.4 um, because the kit models
 * give a wide single finger less current per width. The 54 um PMOS rose in 0.26 ns at ss_cold as
 * one finger and rises in 0.08 ns as ten.
-XMn1n1 m1 x1e vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; NOR of the taps, so the phase rises with the early tap
-XMn1n2 m1 x1l vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; and falls with the late one
-XMn1p1 n1_s x1e vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series pair, 2x the NMOS
-XMn1p2 m1 x1l n1_s vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMn1n1 m1 x1l n1_s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same gate as the early path for matched rise
+XMn1n2 n1_s x1l vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tied inputs
+XMn1p1 m1 x1l vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives two buffer chains
+XMn1p2 m1 x1l vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tied inputs
 XMb1an m1a m1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; taper x3
 XMb1ap m1a m1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2x N
 XMb1bn m1b m1a vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; taper x3
@@ -44,8 +40,10 @@ XMc1an m1c m1 vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=
 XMc1ap m1c m1 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; sets the complement fall against the phase rise
 XMc1bn phi1b m1c vss vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u ; about 1 pF line
 XMc1bp phi1b m1c vdd vdd sg13_lv_pmos w=54u l=0.13u ng=10 as=11.88p ad=10.26p ps=69.2u pd=57.8u ; 3x N
-XMe1n k1 x1e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the early phase follows the early tap alone
-XMe1p k1 x1e vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMe1n1 k1 x1e e1_s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; falls with the early tap, rises with the late one
+XMe1n2 e1_s x1l vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the main NAND for half the load
+XMe1p1 k1 x1e vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half size
+XMe1p2 k1 x1l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half size
 XMf1an k1a k1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the main chain
 XMf1ap k1a k1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2x N
 XMf1bn k1b k1a vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; half the main chain
@@ -64,20 +62,20 @@ XMg2n3 a2 pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMg2p1 a2 clkd g2_s1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; three in series, slow rise adds to the gap
 XMg2p2 g2_s1 phi1 g2_s2 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series stack
 XMg2p3 g2_s2 pd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series stack
-XMd2an a2b a2 vss vss sg13_lv_nmos w=0.3u l=2.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L sets the non-overlap delay, 0.86 ns at tt and 0.73 ns at ff_hot
+XMd2an a2b a2 vss vss sg13_lv_nmos w=0.3u l=1.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L sets the non-overlap delay, 1.03 ns at tt
 XMd2ap a2b a2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long L, 2x N
 XMd2bn x2e a2b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the edge
 XMd2bp x2e a2b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2x N
-XMd2cn x2eb x2e vss vss sg13_lv_nmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L sets the lead, about 2 ns at tt, so the comparators decide before the phase falls
-XMd2cp x2eb x2e vdd vdd sg13_lv_pmos w=0.6u l=3.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long L, 2x N
-XMd2dn x2l x2eb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the edge
+XMd2cn x2eb x2e vss vss sg13_lv_nmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L sets the early-phase lead
+XMd2cp x2eb x2e vdd vdd sg13_lv_pmos w=0.6u l=0.8u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long L, 2x N
+XMd2dn x2l x2eb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the edge, drives two NAND and a strobe
 XMd2dp x2l x2eb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2x N
 
 * PHASE 2 DRIVERS
-XMn2n1 m2 x2e vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; NOR of the taps, so the phase rises with the early tap
-XMn2n2 m2 x2l vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; and falls with the late one
-XMn2p1 n2_s x2e vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; series pair, 2x the NMOS
-XMn2p2 m2 x2l n2_s vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMn2n1 m2 x2l n2_s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same gate as the early path for matched rise
+XMn2n2 n2_s x2l vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tied inputs
+XMn2p1 m2 x2l vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives two buffer chains
+XMn2p2 m2 x2l vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tied inputs
 XMb2an m2a m2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; taper x3
 XMb2ap m2a m2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2x N
 XMb2bn m2b m2a vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; taper x3
@@ -88,8 +86,10 @@ XMc2an m2c m2 vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=
 XMc2ap m2c m2 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; sets the complement fall against the phase rise
 XMc2bn phi2b m2c vss vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u ; about 1 pF line
 XMc2bp phi2b m2c vdd vdd sg13_lv_pmos w=54u l=0.13u ng=10 as=11.88p ad=10.26p ps=69.2u pd=57.8u ; 3x N
-XMe2n k2 x2e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the early phase follows the early tap alone
-XMe2p k2 x2e vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMe2n1 k2 x2e e2_s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; falls with the early tap, rises with the late one
+XMe2n2 e2_s x2l vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the main NAND for half the load
+XMe2p1 k2 x2e vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half size
+XMe2p2 k2 x2l vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half size
 XMf2an k2a k2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the main chain
 XMf2ap k2a k2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2x N
 XMf2bn k2b k2a vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; half the main chain

@@ -76,17 +76,18 @@ def test_offsets_report_the_common_mode_of_the_last_strobe(order):
 
 def test_offsets_of_a_recorded_search():
     # Regenerated from a real run: signoff sim at tt, nominal seed, on the clock generator whose
-    # strobes rise about 1.7 ns before the phases fall.
+    # strobes rise as the phases fall, so the released op-amps move both thresholds out.
     found = cmp_offset.offsets((CASES / "cmp_search_tt.log").read_text(), VDD)
-    assert found["stage"] == pytest.approx(1.2995, abs=1e-3)
-    assert found["flash"] == pytest.approx(1.8465, abs=1e-3)
-    assert found["stage_cm"] == pytest.approx(498.36, abs=1e-2)
-    assert found["flash_cm"] == pytest.approx(501.30, abs=1e-2)
+    assert found["stage"] == pytest.approx(29.374, abs=1e-3)
+    assert found["flash"] == pytest.approx(140.466, abs=1e-3)
+    assert found["stage_cm"] == pytest.approx(502.03, abs=1e-2)
+    assert found["flash_cm"] == pytest.approx(499.96, abs=1e-2)
 
 
 def test_recorded_search_beyond_its_span_fails():
-    # Regenerated from a real run at tt on the clock generator of commit 07d90ee, whose strobes
-    # rise as the phases fall: the flash decided low up to 449 mV.
+    # A real run at tt on the clock generator of commit 07d90ee, from the search's first form of
+    # seven steps over +-150 mV, in which the flash decided low up to 449 mV. The search now takes
+    # eight steps over +-300 mV, so this log must fail too, as an incomplete search.
     with pytest.raises(SystemExit):
         cmp_offset.offsets((CASES / "cmp_search_beyond.log").read_text(), VDD)
 
@@ -122,7 +123,7 @@ def test_simulator_error_fails():
         cmp_offset.offsets("Error: no such vector v(qstage)\n" + search_log(), VDD)
 
 
-@pytest.mark.parametrize("stage, flash", [(0.31, 0.30), (0.15, 0.46), (-0.01, 0.30), (0.15, 0.14)])
+@pytest.mark.parametrize("stage, flash", [(0.46, 0.30), (0.15, 0.61), (-0.16, 0.30), (0.15, -0.01)])
 def test_threshold_outside_the_span_fails(stage, flash):
     with pytest.raises(SystemExit):
         cmp_offset.offsets(search_log(stage=stage, flash=flash), VDD)
