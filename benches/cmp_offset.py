@@ -168,65 +168,40 @@ stop when time > $&read
 tran 1n {stop}n
 let half = v(vdd)[0] / 2
 repeat {steps}
-  * stage 1 into the sub-ADC
-  let last = length(time) - 1
-  let level_time = time[last]
-  let held = v(o1p)[last] - v(o1n)[last]
-  let common = (v(o1p)[last] + v(o1n)[last]) / 2
-  delete all
-  let read = read + {decide}
-  stop when time > $&read
-  resume
-  let last = length(time) - 1
-  let decision_time = time[last]
-  let swing = v(qstage)[last] - v(qstageb)[last]
-  let sampled = vecmax(time * (v(phi2e) gt half))
-  let strobed = vecmax(time * (v(stb2) lt half))
-  echo cmp_stage $&step $&vs $&swing $&held $&level_time $&sampled $&strobed $&decision_time $&common
-  if swing > 0
-    let high_stage = vs
-  else
-    let low_stage = vs
-  end
-  let vs = (low_stage + high_stage) / 2
-  alter vstage_level dc = $&vs
-  delete all
-  let read = read + {half_period} - {decide}
-  stop when time > $&read
-  resume
-
-  * stage 4 into the flash
-  let last = length(time) - 1
-  let level_time = time[last]
-  let held = v(o4p)[last] - v(o4n)[last]
-  let common = (v(o4p)[last] + v(o4n)[last]) / 2
-  delete all
-  let read = read + {decide}
-  stop when time > $&read
-  resume
-  let last = length(time) - 1
-  let decision_time = time[last]
-  let swing = v(qflash)[last] - v(qflashb)[last]
-  let sampled = vecmax(time * (v(phi1e) gt half))
-  let strobed = vecmax(time * (v(stb1) lt half))
-  echo cmp_flash $&step $&vf $&swing $&held $&level_time $&sampled $&strobed $&decision_time $&common
-  if swing > 0
-    let high_flash = vf
-  else
-    let low_flash = vf
-  end
-  let vf = (low_flash + high_flash) / 2
-  alter vflash_level dc = $&vf
-  delete all
-  let read = read + {half_period} - {decide}
-  stop when time > $&read
-  let step = step + 1
-  resume
-end
-echo cmp_bracket $&low_stage $&high_stage $&low_flash $&high_flash
+{network_steps}echo cmp_bracket $&low_stage $&high_stage $&low_flash $&high_flash
 .endc
 
 .end
+"""
+
+# One bisection step of one network: read the held level at the end of its amplify phase, the
+# decision after its strobe, then set its next level.
+NETWORK_STEP = """\
+  * {title}
+  let last = length(time) - 1
+  let level_time = time[last]
+  let held = v({out}p)[last] - v({out}n)[last]
+  let common = (v({out}p)[last] + v({out}n)[last]) / 2
+  delete all
+  let read = read + {decide}
+  stop when time > $&read
+  resume
+  let last = length(time) - 1
+  let decision_time = time[last]
+  let swing = v(q{name})[last] - v(q{name}b)[last]
+  let sampled = vecmax(time * (v({early}) gt half))
+  let strobed = vecmax(time * (v({strobe}) lt half))
+  echo cmp_{name} $&step $&{var} $&swing $&held $&level_time $&sampled $&strobed $&decision_time $&common
+  if swing > 0
+    let high_{name} = {var}
+  else
+    let low_{name} = {var}
+  end
+  let {var} = (low_{name} + high_{name}) / 2
+  alter v{name}_level dc = $&{var}
+  delete all
+  let read = read + {half_period} - {decide}
+  stop when time > $&read
 """
 
 # Stage 2 as selpa_mdac has it, one side at a time, with its summing nodes on the vcmx copy.
@@ -275,11 +250,18 @@ def deck(header, netlist):
              for name, ideal in IDEAL_MV.items()}
     outputs = ("qstage", "lstage", "qflash", "t1", "t0", "h1", "l1", "h3", "l3", "h4", "l4")
     loads = "".join(f"C{node}{side} {node}{side} 0 10f\n" for node in outputs for side in ("", "b"))
+    timing = {"decide": f"{DECIDE * 1e-9:.6e}", "half_period": f"{PERIOD / 2 * 1e-9:.6e}"}
+    steps = (NETWORK_STEP.format(title="stage 1 into the sub-ADC", out="o1", name="stage", early="phi2e", strobe="stb2",
+                                 var="vs", **timing)
+             + "  resume\n\n"
+             + NETWORK_STEP.format(title="stage 4 into the flash", out="o4", name="flash", early="phi1e", strobe="stb1",
+                                   var="vf", **timing)
+             + "  let step = step + 1\n  resume\nend\n")
     return DECK.format(header=header, netlist=netlist, schematics=schematics(Path(netlist).read_text()),
+                       network_steps=steps,
                        stage2=STAGE2, loads=loads, steps=STEPS, hold=HOLD, hold_end=HOLD + 0.1,
                        release=FIRST_EDGE - 0.2, first_edge=FIRST_EDGE, edge=0.2, high=PERIOD / 2 - 0.2, period=PERIOD,
-                       first_read=f"{level_edge('stage', 0) * 1e-9:.6e}", decide=f"{DECIDE * 1e-9:.6e}",
-                       half_period=f"{PERIOD / 2 * 1e-9:.6e}",
+                       first_read=f"{level_edge('stage', 0) * 1e-9:.6e}",
                        stop=f"{level_edge('flash', STEPS - 1) + DECIDE + READ_LATE:g}",
                        **{f"{name}_{end}": f"{value:.6f}" for name, ends in volts.items() for end, value in ends.items()})
 
