@@ -754,13 +754,15 @@ CMFB stays at 36.
 
 The kit's MOS models set the outer gate fringe capacitance to 2e-16/ng (NMOS) and 1e-16/ng (PMOS)
 per device, so a device of N fingers in one instance gets 1/N of the fringe that its fingers get
-apart. The merge alone raised the stage-1 op-amp's unity-gain frequency at tt from 100.2 to
-112.6 MHz. The merger therefore gives the lost fringe back as gate-source and gate-drain
-capacitors (named Cfr\_ and the device), with cfrw and dwq read from the kit's parameter file. A merged device then
-matches its fingers within 1e-8 in DC current, gate current and drain admittance over a 5 × 5 bias
-sweep. The drawn PCell device would be simulated with the smaller fringe, so we sign off on
-Magic's finger count, the more pessimistic of the two. opamp_ac leaves these capacitors out of
-the wiring that it adds, because the devices they belong to are already in its network.
+apart. That is the kit's model of a drawn multi-finger device, whose outer fringe lies at its two
+outer edges, while Magic's fingers apart count it at every finger. The merge raised the stage-1
+op-amp's unity-gain frequency at tt from 100.2 to 112.6 MHz, and pm_dm moved from 68.43 to
+68.37 degrees. We first gave the lost fringe back as gate-source and gate-drain capacitors, which
+matched the fingers within 1e-8 in current and admittance over a 5 × 5 bias sweep. With them the
+ramp at ss_cold stopped on a time step too small at 2.16 µs (trapezoidal rule, reltol 2e-3),
+while the same run to 2.4 µs went through without them (326 s of CPU), with Magic's netlists
+(491 s) and with gear (455 s). So the merged netlist keeps the kit's model of the merged device
+and no added capacitor, and we sign off on that.
 
 Timed at tt, each pair started together (runs of 2026-12-24, CPU time of `signoff sim`):
 

@@ -389,10 +389,10 @@ extracted gave R44. Rows on cells that are not drawn yet close with those cells.
        cmp_offset, whose op-amp drove through the decision, did not see it
      - The specification's worst-corner SNDR not met by the transistors while the model
        reported it met
-     - The phase falls about 2 ns after the early phase and 1.5 to 1.9 ns after the strobe, so
-       every comparator decides while its stage holds the residue in closed loop; cmp_offset
-       runs on the product's clock generator with its stage released at the real strobe, and
-       the model takes its thresholds
+     - cmp_offset runs on the product's clock generator with its stage released at the real
+       strobe, and the model takes its thresholds. A clock generator whose phase falls 1.5 to
+       1.9 ns after the strobe put the thresholds back within 2 to 18 mV, but every converter
+       run on it stopped on a time step too small, so it is not kept
      - Bench thresholds (tone with each threshold) at every corner before and after, outside
        CI; cmp_offset and the model at every corner in CI
-     - STATUS_R44
+     - Open: cmp_offset shows it (outer flash sigma 12.19 mV against 12); pending list

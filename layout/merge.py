@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -8,7 +7,6 @@ MAGIC_TITLE = re.compile(r"\* (\S+), extracted by Magic$")
 MERGED = "fingers merged by layout/merge.py from Magic's extraction"
 MERGED_TITLE = re.compile(rf"\* (\S+), {MERGED}$")
 MOS_MODELS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
-KIT_PARAMETERS = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
 SUMMED = ("w", "as", "ad", "ps", "pd")
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -97,8 +95,7 @@ def read(path, title_pattern=MAGIC_TITLE):
             if len(words) != 4:
                 raise Refused(f"{where}: cannot read '{line[:60]}'")
             value = number(words[3], where)
-            kind = "fringe" if words[0].startswith("Cfr_") else head[0]
-            elements.append({"kind": kind, "line": line, "value": value})
+            elements.append({"kind": head[0], "line": line, "value": value})
         elif head[0] == "x":
             name, nodes, parameters = instance(line, where)
             model = nodes[-1]
@@ -131,46 +128,18 @@ def mos(name, terminals, model, parameters, where):
             "fingers": int(fingers), "values": values, "others": others}
 
 
-# KIT FRINGE
-# The kit scales a device's outer fringe capacitance (cfrw, per um of finger width) by 1/ng, so
-# one device of ng fingers has 1/ng of the fringe that its fingers get when simulated apart. The
-# difference is added back as capacitors from gate to source and to drain, because the merged
-# netlist must simulate as Magic's does.
-def kit_fringe(path=None):
-    if path is None:
-        if not os.environ.get("PDK_ROOT"):
-            raise Refused("PDK_ROOT is not set, so the kit's fringe capacitance cannot be read")
-        path = Path(os.environ["PDK_ROOT"]) / KIT_PARAMETERS
-    if not Path(path).is_file():
-        raise Refused(f"{path} does not exist")
-    text = Path(path).read_text()
-    fringe = {}
-    for device, model in MOS_MODELS.items():
-        block = re.search(rf"^\.model\s+{model}\s(.*?)(?=^\.model|\Z)", text, re.MULTILINE | re.DOTALL)
-        per_width = block and re.search(r"\bcfrw\s*=\s*'\s*([-+0-9.eE]+)\s*/\s*ng\s*'", block.group(1))
-        offset = block and re.search(r"\bdwq\s*=\s*([-+0-9.eE]+)(?=\s)", block.group(1))
-        if not per_width or not offset:
-            raise Refused(f"{path}: no cfrw = 'C / ng' and plain dwq in .model {model}")
-        fringe[device] = (float(per_width.group(1)) / 1e-6, float(offset.group(1)))
-    return fringe
-
-
-def lost_fringe(fingers, group, fringe):
-    per_width, offset = fringe[group["model"]]
-    apart = sum(finger["values"]["w"] / finger["fingers"] + offset for finger in fingers)
-    return per_width * (apart - (group["values"]["w"] / group["fingers"] + offset))
-
-
 # MERGING
-def merge(elements, fringe):
-    groups, members, merged = {}, {}, []
+# A merged device takes the kit's model of a drawn device of ng fingers, whose outer gate fringe
+# (cfrw / ng) is that of the device's two outer edges, where Magic's fingers apart count it at
+# every finger.
+def merge(elements):
+    groups, merged = {}, []
     for element in elements:
         if element["kind"] != "mos":
             merged.append(element)
             continue
         drain, gate, source, bulk = element["terminals"]
         key = (element["model"], element["length"], gate, bulk, frozenset((drain, source)), element["others"])
-        members.setdefault(key, []).append(element)
         if key not in groups:
             groups[key] = dict(element, values=dict(element["values"]))
             merged.append(groups[key])
@@ -183,12 +152,6 @@ def merge(elements, fringe):
         for name in SUMMED:
             group["values"][name] += values[name]
         group["fingers"] += element["fingers"]
-    for key, group in groups.items():
-        if len(members[key]) > 1:
-            capacitance = lost_fringe(members[key], group, fringe)
-            drain, gate, source = group["terminals"][:3]
-            merged += [{"kind": "fringe", "line": f"Cfr_{group['name']}_{side} {gate} {net} {capacitance:.6g}",
-                        "value": capacitance} for side, net in (("s", source), ("d", drain))]
     return merged
 
 
@@ -216,8 +179,7 @@ def write(path, cell, ports, elements):
 def summary(elements):
     devices = [element for element in elements if element["kind"] == "mos"]
     wiring = sum(element["value"] for element in elements if element["kind"] == "c")
-    fringe = sum(element["value"] for element in elements if element["kind"] == "fringe")
-    return len(devices), sum(element["values"]["w"] for element in devices), wiring, fringe
+    return len(devices), sum(element["values"]["w"] for element in devices), wiring
 
 
 def main(arguments):
@@ -225,7 +187,6 @@ def main(arguments):
     parser.add_argument("extracted", type=Path, help="Magic's netlist of the cell, as signoff extract writes it")
     parser.add_argument("--layout", type=Path, required=True, help="the GDS that was extracted")
     parser.add_argument("--out", type=Path, required=True)
-    parser.add_argument("--parameters", type=Path, help=f"the kit's MOS parameters (default $PDK_ROOT/{KIT_PARAMETERS})")
     options = parser.parse_args(arguments)
     try:
         if not options.extracted.is_file():
@@ -235,15 +196,14 @@ def main(arguments):
         if options.extracted.stat().st_mtime < options.layout.stat().st_mtime:
             raise Refused(f"{options.extracted} is older than {options.layout}; extract the layout again")
         cell, ports, elements = read(options.extracted)
-        merged = merge(elements, kit_fringe(options.parameters))
+        merged = merge(elements)
     except Refused as refusal:
         print(f"merge: {refusal}", file=sys.stderr)
         return 1
     write(options.out, cell, ports, merged)
     before, after = summary(elements), summary(merged)
     print(f"{cell}: {before[0]} MOS fingers into {after[0]} devices, {before[1] * 1e6:.6g} um of width and "
-          f"{after[2] * 1e15:.6g} fF of wiring kept, {after[3] * 1e15:.6g} fF of gate fringe added back, "
-          f"written to {options.out}")
+          f"{after[2] * 1e15:.6g} fF of wiring kept, written to {options.out}")
     return 0
 
 

@@ -9,25 +9,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-PARAMETERS = CASES / "merge_parm.lib"
 
 spec = importlib.util.spec_from_file_location("merge", ROOT / "layout/merge.py")
 merge = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(merge)
 
-FRINGE = {"sg13_lv_nmos": (2e-10, -1e-8), "sg13_lv_pmos": (1e-10, 1.5e-8)}
-
-
 def devices(elements):
     return {element["name"]: element for element in elements if element["kind"] == "mos"}
 
 
-def fringe_capacitors(elements):
-    return {element["line"].split()[0]: element["value"] for element in elements if element["kind"] == "fringe"}
-
-
-def run(extracted, layout, out, parameters=PARAMETERS):
-    return merge.main([str(extracted), "--layout", str(layout), "--out", str(out), "--parameters", str(parameters)])
+def run(extracted, layout, out):
+    return merge.main([str(extracted), "--layout", str(layout), "--out", str(out)])
 
 
 @pytest.fixture
@@ -50,7 +42,7 @@ def fresh(tmp_path):
 # MERGING
 def test_fingers_of_one_device_become_one(pair):
     cell, ports, elements = pair
-    merged = devices(merge.merge(elements, FRINGE))
+    merged = devices(merge.merge(elements))
     assert cell == "pair" and ports[0] == "inp"
     assert sorted(merged) == ["X0", "X2", "X5", "X6", "X7", "X8", "X9"]
     assert merged["X0"]["fingers"] == 3
@@ -59,7 +51,7 @@ def test_fingers_of_one_device_become_one(pair):
 
 
 def test_finger_drawn_the_other_way_round_keeps_its_junctions(pair):
-    merged = devices(merge.merge(pair[2], FRINGE))
+    merged = devices(merge.merge(pair[2]))
     # X4 runs from tail to outp, the other way round from X2, with its larger junction on outp.
     assert merged["X2"]["values"]["ad"] == pytest.approx(2.65e-12)
     assert merged["X2"]["values"]["as"] == pytest.approx(1.9e-12)
@@ -70,7 +62,7 @@ def test_finger_drawn_the_other_way_round_keeps_its_junctions(pair):
 
 
 def test_other_length_or_other_drain_stays_apart(pair):
-    merged = devices(merge.merge(pair[2], FRINGE))
+    merged = devices(merge.merge(pair[2]))
     assert merged["X5"]["length"] == pytest.approx(0.5e-6)
     assert merged["X6"]["length"] == pytest.approx(1e-6)
     assert merged["X5"]["terminals"][0] == "outn" and merged["X7"]["terminals"][0] == "outp"
@@ -79,34 +71,9 @@ def test_other_length_or_other_drain_stays_apart(pair):
 
 def test_width_and_wiring_kept(pair):
     elements = pair[2]
-    before, after = merge.summary(elements), merge.summary(merge.merge(elements, FRINGE))
-    assert before == (11, pytest.approx(43e-6), pytest.approx(6.375e-15), 0)
-    assert after[:3] == (7, pytest.approx(43e-6), pytest.approx(6.375e-15))
-
-
-# Fingers apart have cfrw (w / ng + dwq) each, the merged device cfrw (W / N + dwq) in all.
-def test_lost_fringe_added_back_on_both_sides(pair):
-    fringe = fringe_capacitors(merge.merge(pair[2], FRINGE))
-    assert fringe == {"Cfr_X0_s": pytest.approx(2e-10 * 2 * 4.99e-6), "Cfr_X0_d": pytest.approx(2e-10 * 2 * 4.99e-6),
-                      "Cfr_X2_s": pytest.approx(2e-10 * 4.99e-6), "Cfr_X2_d": pytest.approx(2e-10 * 4.99e-6),
-                      "Cfr_X9_s": pytest.approx(2e-10 * 3.99e-6), "Cfr_X9_d": pytest.approx(2e-10 * 3.99e-6)}
-
-
-def test_fringe_of_the_kit_file():
-    fringe = merge.kit_fringe(PARAMETERS)
-    assert fringe == {"sg13_lv_nmos": (pytest.approx(3e-10), -2e-8), "sg13_lv_pmos": (pytest.approx(1.5e-10), 1e-8)}
-
-
-def test_fringe_of_the_installed_kit():
-    assert merge.kit_fringe() == {"sg13_lv_nmos": (pytest.approx(2e-10), -1e-8),
-                                  "sg13_lv_pmos": (pytest.approx(1e-10), 1.5e-8)}
-
-
-def test_kit_file_without_fringe_fails(tmp_path):
-    garbled = tmp_path / "parm.lib"
-    garbled.write_text(PARAMETERS.read_text().replace("'1.5e-16 / ng'", "1.5e-16"))
-    with pytest.raises(merge.Refused, match="sg13g2_lv_pmos_psp"):
-        merge.kit_fringe(garbled)
+    before, after = merge.summary(elements), merge.summary(merge.merge(elements))
+    assert before == (11, pytest.approx(43e-6), pytest.approx(6.375e-15))
+    assert after == (7, pytest.approx(43e-6), pytest.approx(6.375e-15))
 
 
 def test_written_netlist(fresh, tmp_path):
@@ -115,17 +82,18 @@ def test_written_netlist(fresh, tmp_path):
     assert run(extracted, layout, out) == 0
     text = out.read_text()
     assert "X0 outn inp tail vss sg13_lv_nmos w=15u l=0.5u ng=3 as=3.6p ad=2.85p ps=21.44u pd=16.14u pre_layout=0" in text
-    assert "Cfr_X0_s inp tail 2.988e-15" in text and "Cfr_X0_d inp outn 2.988e-15" in text
+    assert "Cfr_" not in text
     assert "X11 outp outn cap_cmim l=5.72u w=5.72u" in text
     assert "X12 vb vdd vss rppd l=12u w=1u b=0" in text
     assert "Rfloat0 net_9_005_47_255 0 1e15" in text
     assert len(re.findall(r"^Cw\d", text, re.MULTILINE)) == 4
     cell, ports, elements = merge.read(out, merge.MERGED_TITLE)
-    assert merge.summary(elements) == (7, pytest.approx(43e-6), pytest.approx(6.375e-15),
-                                       pytest.approx(2 * 3e-10 * (2 * 4.98e-6 + 4.98e-6 + 3.98e-6)))
+    assert merge.summary(elements) == (7, pytest.approx(43e-6), pytest.approx(6.375e-15))
 
 
-# The kit's own models: eight fingers apart against the merged device, DC current and gate capacitance.
+# The kit's own models: eight fingers apart against the merged device. The DC current is the
+# same; the merged device's gate capacitance is the kit's for a drawn device of eight fingers,
+# which counts the outer fringe at its two outer edges, so it is a little lower.
 SIMULATED = """* FINGERS, extracted by Magic
 .subckt FINGERS d g s b
 {lines}
@@ -160,13 +128,14 @@ def test_merged_device_simulates_as_its_fingers(tmp_path, model, width, bias):
     assert {"i(vd1)", "i(vd2)", "imag(i(vg1))", "imag(i(vg2))"} <= values.keys(), done.stdout + done.stderr
     assert abs(float(values["i(vd1)"])) > 1e-4
     assert float(values["i(vd2)"]) == pytest.approx(float(values["i(vd1)"]), rel=1e-6)
-    assert float(values["imag(i(vg2))"]) == pytest.approx(float(values["imag(i(vg1))"]), rel=1e-6)
+    apart, merged_gate = float(values["imag(i(vg1))"]), float(values["imag(i(vg2))"])
+    assert 0.8 * abs(apart) < abs(merged_gate) < abs(apart)
 
 
 # REFUSALS
-def refusal(capsys, extracted, layout, tmp_path, parameters=PARAMETERS):
+def refusal(capsys, extracted, layout, tmp_path):
     out = tmp_path / "out.spice"
-    assert run(extracted, layout, out, parameters) != 0
+    assert run(extracted, layout, out) != 0
     assert not out.exists()
     return capsys.readouterr().err
 
@@ -200,11 +169,6 @@ def test_own_output_fails(fresh, tmp_path, capsys):
     assert "not written by Magic" in refusal(capsys, merged, layout, tmp_path)
 
 
-def test_missing_kit_file_fails(fresh, tmp_path, capsys):
-    extracted, layout = fresh
-    assert "does not exist" in refusal(capsys, extracted, layout, tmp_path, tmp_path / "absent.lib")
-
-
 @pytest.mark.parametrize("change, says", [
     (lambda text: text.replace(".ends pair\n", ""), "cut short"),
     (lambda text: text.replace("Cw2 tail vss 1.5f", "Cw2 tail vss"), "cannot read 'Cw2 tail vss'"),
@@ -235,8 +199,7 @@ def test_merged_op_amp_from_the_build():
     merged = merge.read(ROOT / "build/merged/selpa_ota.spice", merge.MERGED_TITLE)[2]
     schematic = re.findall(r"^X\S+(?:\s+\S+){4}\s+sg13_lv_[np]mos\b", (ROOT / "spice/selpa_ota.spice").read_text(),
                            re.MULTILINE)
-    count, width, wiring, _ = merge.summary(extracted)
+    count, width, wiring = merge.summary(extracted)
     assert count > 2 * len(schematic)
-    assert merge.summary(merged)[:3] == (len(schematic), pytest.approx(width, rel=1e-9), pytest.approx(wiring, rel=1e-9))
+    assert merge.summary(merged) == (len(schematic), pytest.approx(width, rel=1e-9), pytest.approx(wiring, rel=1e-9))
     assert wiring > 100e-15
-    assert merge.summary(merged)[3] > 0

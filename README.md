@@ -28,7 +28,8 @@ with their reasons.
 
 Where the figures come from: the op-amp, the CMFB and stage 1 are drawn, and in every bench of
 both configurations they are simulated from their extracted layouts (stage 1 whole, and the
-op-amp and CMFB of stages 2 to 4). Every other block (clock generator, bias, ladder,
+op-amp and CMFB of stages 2 to 4), through the merged netlists of `make merged`: Magic's
+extraction with the fingers of each device joined into one device and every capacitor kept. Every other block (clock generator, bias, ladder,
 comparators, bootstrapped switches and sub-DACs of stages 2 to 4, the flash) comes from its
 schematic, and so signoff words the status of the converter rows as "on the schematic". In the
 pd and power benches the logic is the routed netlist of the OpenROAD flow as kit transistors;
@@ -161,35 +162,37 @@ power it is the routed netlist of the flow as sg13g2_stdcell transistors
 (`spice/selpa_top_gates.spice`), so that its leakage and switching are counted.
 
 The model's block runs (`benches/model_blocks.py`) measure its parameters at the bench's corner
-through the same cells: a stage run of the extracted stage 1 and the stage-2 MDAC with forced
-decisions, and the threshold search of the comparator bench. The ramp and model benches each
+through the same cells: a stage run of the extracted stage 1, the stage-2 MDAC and a stage-4
+MDAC loaded by the flash, with forced decisions (stage 3 takes the stage-2 parameters), and the
+threshold search of the comparator bench, whose thresholds are those that the converter sees. The ramp and model benches each
 run them afresh and keep no cache.
 
 | bench | what it runs | figures |
 |---|---|---|
-| ramp | command: the model's block runs, the model on the 128-sample ramp, then the whole converter on the same ramp, two samples a code | missing_codes, backward_steps, model_error_lsb |
+| ramp | command: the model's block runs, the model on the 128-sample ramp, then the whole converter on the same ramp, two samples a code | missing_codes, backward_steps, model_error_lsb, model_differing_samples |
 | model | command: the model's block runs, then the model on a coherent tone of 509 cycles in 1024 samples, near Nyquist | sndr_db |
 | sine | 128-sample coherent tone of 61 cycles at -0.5 dBFS, whole converter | sndr_db |
-| wakeup | pd released as the clock starts, DC input at the centre of code 62 | settle_us, valid_us, valid_margin_us, final_code |
-| pd | pd high, clock held low, gate-level logic | idd_ua |
+| wakeup | pd released as the clock starts, DC input at the centre of code 62, 1.75 µs from the release | settle_us, valid_us, valid_margin_us, final_code |
+| pd | pd high, clock held low, gate-level logic, currents averaged over 100 to 200 ns | idd_ua, idda_ua, iddd_ua |
 | power | converting a full-scale square wave, ten whole periods, gate-level logic | p_mw |
 | mdac1 | stage 1 with forced decisions, residues to ±0.6 V in each decision region, loaded by stage 2 and its comparators | gain (three regions), gain_mdac, settle_err_pct, out_cm_high_mv, out_cm_low_mv |
 | opamp_ac | command: a transient with the real phases sets the bias, then the loop gain of the amplify-phase MDAC, DM and CM, stage 1 and stages 2 to 4, built from the product's cells, with the extracted wiring of mdac1 read from `$SIGNOFF_NETLIST` | pm_dm_deg, pm_cm_deg, ugf_dm_mhz, ugf_cm_mhz, op_diff_mv, wire_sum_ff, wire_out_ff |
-| cmp_offset | command: threshold search of a stage and a flash comparator on the real ladder, behind the product's op-amp in its amplify-phase loop, one run a sample | stage_mv, flash_mv, stage_cm_mv, flash_cm_mv |
+| cmp_offset | command: threshold search of a stage and a flash comparator on the real ladder, on the converter's timing: the product's clock generator, stage 1 amplifying into stage 2 and its sub-ADC, a stage-4 MDAC into the flash, each step one MDAC cycle released at the real strobe, eight steps over ±300 mV, one run a sample | stage_mv, flash_mv, stage_cm_mv, flash_cm_mv |
 | logic | command, no corner: the self-checking bench of the logic around the model in Icarus (random and edge inputs, ±700 mV overrange, pd raised and released at every clock phase) and the reset test | failures, reset_unknowns |
 | flow | command, no corner: the stock OpenROAD flow on the logic, with OpenSTA at the slow and fast libraries and a 5 % derate | violations, setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns |
 | bootsw | the stage-1 input switch onto its sampling capacitors, with the sub-DAC on the bottom plate in the other phase, phases from the clock generator (no row; run while designing and at the crossings) | stress_v, stress_over_vdd_v, ron_ohm, cb_min_v |
-| clkgen | the clock generator with the converter's gate loads on its phase and strobe lines (no row; run while designing and at the crossings) | nonoverlap_ns, decision_window_ns, lead_ns, strobe_after_sample_ns, phase_swing_v |
+| clkgen | the clock generator with the converter's gate loads on its phase and strobe lines (no row; run while designing and at the crossings) | nonoverlap_ns, decision_window_ns, lead_ns, strobe_after_sample_ns, hold_after_strobe_ns |
+| thresholds, thresholds_low | the whole converter on the sine bench's tone and on a 13-cycle tone at -1 dBFS, with every stage output and decision saved (no row; run outside CI) | sndr_db, ideal_sndr_db, codes_off, each comparator's effective threshold |
 
 Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate
 test bug:
 
 | patch | what it does | caught by |
 |---|---|---|
-| tests/faults/nulling_resistor_digit.patch | the op-amp's nulling resistors 1.2 µm long in place of 12 µm | pm_dm (selpa.toml), after `make layout` redraws the op-amp |
+| tests/faults/nulling_resistor_digit.patch | the op-amp's nulling resistors 1.2 µm long in place of 12 µm | pm_dm (selpa.toml), after `make stage1-merged` redraws, extracts and merges the op-amp |
 | tests/faults/valid_early.patch | valid rises one clock cycle early after the release of pd | logic_bench (selpa.toml) |
 | tests/faults/array_gap_digit.patch | the spacing of the capacitor array in the layout script a digit short (0.26 µm in place of 2.6 µm) | DRC (stage1.toml) |
-| tests/faults/feedback_trim_decimal.patch | the stage-1 feedback units 3.5 % short in place of 0.35 %, which the model's block runs read as a stage-1 gain of 2.03 | stage1_gain (stage1.toml), on the mdac1 bench |
+| tests/faults/feedback_trim_decimal.patch | the stage-1 feedback units 3.5 % short in place of 0.35 %, which the model's block runs read as a stage-1 gain of 2.03 | stage1_gain (stage1.toml), on the mdac1 bench, through `make stage1-merged` |
 
 ## Layout of the repository
 
@@ -199,7 +202,7 @@ test bug:
 | rtl/ | the logic and its d_cosim wrapper |
 | model/ | the real-number model of the converter, which drives `rtl/selpa_dig.sv`, and its run module |
 | flow/ | the OpenROAD flow's configuration, constraints and scripts, its bench, and the netlist-to-SPICE script |
-| layout/ | the KLayout script that draws the op-amp, the CMFB and stage 1, and the script of the layout picture |
+| layout/ | the KLayout script that draws the op-amp, the CMFB and stage 1, the merger of Magic's extracted fingers (`merge.py`), and the script of the layout picture |
 | benches/ | ngspice decks, command benches and the measurement code |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the model and the layout script, with inputs in tests/cases/, the logic's self-checking bench and reset test in tests/logic/, and the planted faults in tests/faults/ |
