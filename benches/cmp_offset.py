@@ -19,7 +19,7 @@ PERIOD = 50.0
 FIRST_EDGE = 10.0  # first rising clock edge at the pin
 WARM_UP = 1  # periods before the first stage sample phase
 DECIDE = 6.0  # decisions read after the clock edge that ends the amplify phase
-READ_LATE = 0.5  # latest read after its time
+READ_LATE = 1.0  # latest read after its time, the largest time step
 RESOLVE = 1.5  # least time from the strobe to the decision read
 HOLD = FIRST_EDGE + 1.4 * PERIOD  # CMFB hold released
 
@@ -261,7 +261,7 @@ def deck(header, netlist):
                        network_steps=steps,
                        stage2=STAGE2, loads=loads, steps=STEPS, hold=HOLD, hold_end=HOLD + 0.1,
                        release=FIRST_EDGE - 0.2, first_edge=FIRST_EDGE, edge=0.2, high=PERIOD / 2 - 0.2, period=PERIOD,
-                       first_read=f"{level_edge('stage', 0) * 1e-9:.6e}",
+                       first_read=f"{(level_edge('stage', 0) - READ_LATE) * 1e-9:.6e}",
                        stop=f"{level_edge('flash', STEPS - 1) + DECIDE + READ_LATE:g}",
                        **{f"{name}_{end}": f"{value:.6f}" for name, ends in volts.items() for end, value in ends.items()})
 
@@ -285,7 +285,10 @@ def in_order(name, step, level_time, sampled, strobed, decision_time):
     decision after the strobe of that phase."""
     edge = level_edge(name, step)
     times = f"level {level_time:.3f}, sampling {sampled:.3f}, strobe {strobed:.3f}, decision {decision_time:.3f} ns"
-    if not (edge <= level_time <= edge + READ_LATE and edge + DECIDE <= decision_time <= edge + DECIDE + READ_LATE):
+    # Each read stops at the first time point after its target, so the level's target lies one
+    # largest step before the clock edge to keep the read ahead of the sampling instant.
+    level_target, decision_target = edge - READ_LATE, edge - READ_LATE + DECIDE
+    if not (level_target <= level_time <= edge and decision_target <= decision_time <= decision_target + READ_LATE):
         fail(f"{name} step {step} was read away from the clock edge at {edge:g} ns ({times})")
     if not level_time < sampled <= strobed <= decision_time - RESOLVE:
         fail(f"{name} step {step}: the level, sampling instant, strobe and decision are out of order ({times})")

@@ -22,7 +22,7 @@ RESOLUTION = 2 * cmp_offset.SPAN_MV / 2 ** cmp_offset.STEPS
 def step_times(name, step):
     """Level read, sampling instant, strobe and decision read (ns) as the clock generator gives them at tt."""
     edge = cmp_offset.level_edge(name, step)
-    return edge + 0.04, edge + 0.8, edge + 1.15, edge + cmp_offset.DECIDE + 0.05
+    return edge - 0.96, edge + 0.8, edge + 1.15, edge - 1 + cmp_offset.DECIDE + 0.05
 
 
 def search_log(stage=0.150, flash=0.300, gain=1.0, shift=0.0, swing=VDD, steps=cmp_offset.STEPS,
@@ -78,10 +78,10 @@ def test_offsets_of_a_recorded_search():
     # Regenerated from a real run: signoff sim at tt, nominal seed, on the clock generator whose
     # strobes rise as the phases fall, so the released op-amps move both thresholds out.
     found = cmp_offset.offsets((CASES / "cmp_search_tt.log").read_text(), VDD)
-    assert found["stage"] == pytest.approx(29.374, abs=1e-3)
-    assert found["flash"] == pytest.approx(140.466, abs=1e-3)
-    assert found["stage_cm"] == pytest.approx(502.03, abs=1e-2)
-    assert found["flash_cm"] == pytest.approx(499.96, abs=1e-2)
+    assert found["stage"] == pytest.approx(31.7365, abs=1e-3)
+    assert found["flash"] == pytest.approx(147.697, abs=1e-3)
+    assert found["stage_cm"] == pytest.approx(501.74, abs=1e-2)
+    assert found["flash_cm"] == pytest.approx(500.31, abs=1e-2)
 
 
 def test_recorded_search_beyond_its_span_fails():
@@ -159,7 +159,7 @@ def test_output_common_mode_away_from_vcm_fails(name, level):
 def test_reading_away_from_the_clock_edge_fails(name, change):
     times = normal_times()
     level, sampled, strobed, decision = times[name][3]
-    shift = {"level early": (-0.3, 0), "level late": (0.7, 0), "decision early": (0, -1.0), "decision late": (0, 5.0)}[change]
+    shift = {"level early": (-0.3, 0), "level late": (1.2, 0), "decision early": (0, -1.0), "decision late": (0, 5.0)}[change]
     times[name][3] = (level + shift[0], sampled, strobed, decision + shift[1])
     with pytest.raises(SystemExit):
         cmp_offset.offsets(search_log(times=times), VDD)
@@ -210,7 +210,7 @@ def test_each_network_runs_on_its_converter_phases(deck):
 def test_deck_reads_each_level_at_its_clock_edge(deck):
     assert f"repeat {cmp_offset.STEPS}" in deck
     first = float(re.search(r"(?m)^let read = ([\d.e+-]+)$", deck)[1]) * 1e9
-    assert first == pytest.approx(cmp_offset.level_edge("stage", 0))
+    assert first == pytest.approx(cmp_offset.level_edge("stage", 0) - cmp_offset.READ_LATE)
     assert cmp_offset.level_edge("flash", 2) - cmp_offset.level_edge("stage", 2) == pytest.approx(25.0)
     assert cmp_offset.level_edge("stage", 3) - cmp_offset.level_edge("stage", 2) == pytest.approx(50.0)
     stop = float(re.search(r"(?m)^tran 1n ([\d.]+)n$", deck)[1])
