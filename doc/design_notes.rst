@@ -682,7 +682,25 @@ sampling instant, the strobe and the decision come in that order.
 On the clock generator that is kept, the search now spans ±300 mV in eight steps (2.3 mV, as
 before), and its nominal offsets are +29.4 / +140.5 mV at tt, +78.8 / +201.9 mV at ss_cold and
 +15.3 / +81.6 mV at ff_hot (runs of 2026-12-24, merged stage 1). The model takes these, so it
-carries the thresholds that the converter sees.
+carries the thresholds that the converter sees. Its near-Nyquist SNDR (model bench, 509 cycles in
+1024 samples) is now 36.58, 34.36 and 37.24 dB at tt, ss_cold and ff_hot, against 36.66, 34.39
+and 37.22 dB for the transistors on the sine bench's tone (bench thresholds above), so the model
+lies within 0.1 dB of the transistors at every corner, where it read 37.3 dB at ss_cold before.
+Both miss the specification's 35 dB at ss_cold (a stretch row). Over 20 seeds at tt the offset
+sigma is 8.65 mV at the stage threshold and 12.19 mV at the outer flash threshold, against at
+most 12, because the release also spreads the outer flash threshold; that row stands on the
+pending list with the repair's attempts.
+
+Threshold search read on the sampling instant
+---------------------------------------------
+
+In the two-core CI run of b9093bc one of the 20 seeds of cmp_offset stopped on the bench's own
+check: the transient stops at the first time point after each read's target, the largest step
+is 1 ns, and the read of a held level landed 0.64 ns after its clock edge, on the sampling
+instant itself. Each level's target now lies one largest step (1 ns) before its clock edge, so
+the read always comes before the sampling instant. The nominal offsets at tt moved from +29.4 /
++140.5 mV to +31.7 / +147.7 mV (stage / flash), as the residue is read 0.6 to 1 ns earlier in
+its settling (`signoff sim`, 2026-12-24). The 20 seeds were not rerun with this change.
 
 Stage 4 in the model
 --------------------

@@ -244,10 +244,12 @@ finding below came with its failing case. No limit was eased.
        the two ends of each region, so a bow of the residue or a difference between the later
        stages does not reach it
      - Margin of model_agreement
-     - Accepted: at tt the model and the transistors differ by one code on six of the 128
-       samples, where a transition has moved by more than the quarter LSB between a sample and
-       its nearest transition; two codes would need a transition error above 1.25 LSB
-     - ramp at every corner prints model_error_lsb
+     - Stage 4, which drives the flash, now has its own parameters from a block run; stage 3
+       keeps stage 2's, since it drives the same load. The model differs from the transistors by
+       one code on a few samples, where a transition has moved by more than the quarter LSB
+       between a sample and its nearest transition; two codes would need a transition error
+       above 1.25 LSB
+     - ramp at every corner prints model_error_lsb and model_differing_samples
    * - R30
      - Two planted-fault copies drawn side by side both load the kit's PCell library, which
        writes and deletes fixed file names in the temporary folder; one build stopped on a
@@ -358,7 +360,7 @@ extracted gave R44. Rows on cells that are not drawn yet close with those cells.
      - 180 CPU-minutes as the target; the clean-clone run that the README names runs on two
        cores within 110 minutes, with no pending escape
      - `.ci/run` prints CPU-minutes; the README names the two-core run
-     - STATUS_R40
+     - Met in the two-core run of CIHASH: 93 minutes and 167.5 CPU-minutes
    * - R41
      - With one vss and joined substrate taps, joining the analog and digital rails inside the
        macro changes nothing that a check sees

@@ -20,11 +20,33 @@ clk ─► clkgen ─► phases      ibias,pd ─► bias ─► op-amp biases, 
 The datasheet, `doc/datasheet.md`, gives the pins, timing, electrical table, power-down and
 wake-up sequence, curves and layout, each figure with the run it comes from.
 
-The tables below are `spec/table.md` of the two configurations in the CI run of commit cc7dbe6
-on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME, 44 minutes on eight cores):
-`signoff/selpa.toml` and `signoff/stage1.toml` both ended in SIGNOFF PASS, and all four planted
-faults were caught. Items that bind no row and are not met are on the list in `signoff/pending`
-with their reasons.
+The tables below are `spec/table.md` of the two configurations in the CI run of commit
+b9093bc on 2026-12-24 (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, on two
+cores: 93 minutes and 167.5 CPU-minutes). `signoff/selpa.toml` ended in SIGNOFF FAIL, because one of the 20 seeds of
+cmp_offset (sample 12) stopped on the bench's own check that each held level is read before the
+sampling instant: the read overshot its clock edge by one time step. Commit 4a0379d reads each
+level one largest time step before its edge, and it was not run through CI on two cores in this
+round. The other rows of the converter were met or stand on the pending list, and both of its
+planted faults were caught. `signoff/stage1.toml` ended in SIGNOFF PASS, with DRC, LVS and both of its planted faults caught. Items that are not met or not built
+yet are on the list in `signoff/pending` with their reasons.
+
+The comparators strobe as the phase that drives their stage's feedback falls, so the released
+op-amps move the thresholds that the converter sees (review row R44). The comparator bench now
+runs on the converter's own timing and shows it, the model takes those thresholds, and a repair
+in the clock generator is not kept yet (design notes, "Comparators decided as their stage let
+go"). The SNDR of the model's near-Nyquist tone against the transistors on the sine bench's tone
+(61 cycles at -0.5 dBFS, with every threshold saved, bench thresholds, runs of 2026-12-24 outside
+CI, stage 1 extracted by Magic):
+
+| corner | model (CI run above) | transistors | ideal 6-bit quantizer, same samples |
+|---|---|---|---|
+| tt | 36.58 dB | 36.66 dB | 37.32 dB |
+| ss_cold | 34.93 dB | 34.39 dB | 37.29 dB |
+| ff_hot | 37.24 dB | 37.22 dB | 37.34 dB |
+
+The power-down current of each supply in the same CI run: 0.90 µA at tt (vdda 0.86, vddd 0.040), 0.52 µA at ss_cold (vdda 0.52, vddd 0.003), 4.89 µA at ff_hot (vdda 2.77, vddd 2.119). On the ramp the model
+differs from the transistors by at most 1 LSB at every corner, on 7, 14 and 2 of
+the 128 samples at tt, ss_cold and ff_hot (model_differing_samples).
 
 Where the figures come from: the op-amp, the CMFB and stage 1 are drawn, and in every bench of
 both configurations they are simulated from their extracted layouts (stage 1 whole, and the
@@ -45,19 +67,19 @@ on the three drawn cells alone.
 | Whole converter, 128-sample ramp at typical: codes missing | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | 128-sample ramp, stage 1 extracted: codes missing of 64 | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | 128-sample ramp, stage 1 extracted: steps backward | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Stage-1 residue gain, stage 1 extracted, fixed-seed mismatch run | at least 1.98, at most 2.02 | 1.999 |  | ff_hot sample 7 | 1.999 | 2.0008 | met on the schematic |
-| Comparator offset sigma, stage threshold (+-150 mV), untrimmed, kickback included | at most 12 | 8.0366 | mV | tt, sigma of 20 samples | 8.0366 | 8.0366 | met on the schematic |
-| Comparator offset sigma, outer flash threshold (+-300 mV), untrimmed, kickback included | at most 12 | 6.2204 | mV | tt, sigma of 20 samples | 6.2204 | 6.2204 | met on the schematic |
-| Op-amp differential phase margin, loaded by the amplify-phase MDAC, stage 1 extracted | at least 55 | 66.937 | deg | ff_hot | 66.937 | 86.617 | met on the schematic |
-| Op-amp common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 89.897 | deg | ss_cold | 89.897 | 97.714 | met on the schematic |
-| Wake-up: codes within 1 LSB of settled, after power-down is released | at most 1.5 | 0.1752 | us | tt | 0.1751 | 0.1752 | met on the schematic |
+| Stage-1 residue gain, stage 1 extracted, fixed-seed mismatch run | at least 1.98, at most 2.02 | 1.9981 |  | tt sample 7 | 1.9981 | 2.001 | met on the schematic |
+| Comparator offset sigma, stage threshold (+-150 mV), untrimmed, kickback included | at most 12 |  | mV |  |  |  | not measured |
+| Comparator offset sigma, outer flash threshold (+-300 mV), untrimmed, kickback included | at most 12 |  | mV |  |  |  | not measured |
+| Op-amp differential phase margin, loaded by the amplify-phase MDAC, stage 1 extracted | at least 55 | 67.235 | deg | ff_hot | 67.235 | 86.253 | met on the schematic |
+| Op-amp common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 90.819 | deg | ss_cold | 90.819 | 97.024 | met on the schematic |
+| Wake-up: codes within 1 LSB of settled, after power-down is released | at most 1.5 | 0.1752 | us | tt | 0.1752 | 0.1752 | met on the schematic |
 | Wake-up: data-valid risen, after power-down is released | at most 1.5 | 0.9513 | us | tt | 0.9513 | 0.9513 | met on the schematic |
-| Wake-up: data-valid rises no earlier than the codes settle | at least 0 | 0.7761 | us | tt | 0.7761 | 0.7762 | met on the schematic |
-| Power-down supply current, clock stopped at the pin, bench bias and reference currents excluded | at most 5 | 4.8715 | uA | ff_hot | 0.52126 | 4.8715 | met on the schematic |
-| Active power while converting at 20 MS/s | at most 10 | 3.2428 | mW | tt | 3.2428 | 3.2428 | met on the schematic |
-| Real-number model against the transistors: largest code difference over the ramp | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| SNDR, near-Nyquist coherent tone, worst corner (model) | at least 35 | 37.324 | dB | ss_cold | 37.324 | 37.492 | met on the schematic (stretch) |
-| SNDR, 128-sample coherent tone at typical (transistors) | at least 34 | 36.662 | dB | tt | 36.662 | 36.662 | met on the schematic (stretch) |
+| Wake-up: data-valid rises no earlier than the codes settle | at least 0 | 0.7761 | us | tt | 0.7761 | 0.7761 | met on the schematic |
+| Power-down supply current, clock stopped at the pin, bench bias and reference currents excluded | at most 5 | 4.8876 | uA | ff_hot | 0.52121 | 4.8876 | met on the schematic |
+| Active power while converting at 20 MS/s | at most 10 | 3.2416 | mW | tt | 3.2416 | 3.2416 | met on the schematic |
+| Real-number model against the transistors: largest code difference over the ramp | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| SNDR, near-Nyquist coherent tone, worst corner (model) | at least 35 | 34.932 | dB | ss_cold | 34.932 | 37.238 | missed on the schematic (stretch) |
+| SNDR, 128-sample coherent tone at typical (transistors) | at least 34 | 36.637 | dB | tt | 36.637 | 36.637 | met on the schematic (stretch) |
 | Self-checking bench of the logic around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow on sg13g2_stdcell: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -70,9 +92,9 @@ on the three drawn cells alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Stage-1 residue gain of the extracted MDAC, in each decision region | at least 1.98, at most 2.02 | 1.9992 |  | ss_hot | 1.9992 | 2.0001 | met |
-| Extracted op-amp: differential phase margin, loaded by the amplify-phase MDAC | at least 55 | 66.937 | deg | ff_hot | 66.937 | 86.617 | met |
-| Extracted op-amp and CMFB: common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 89.897 | deg | ss_cold | 89.897 | 97.714 | met |
+| Stage-1 residue gain of the extracted MDAC, in each decision region | at least 1.98, at most 2.02 | 2.0003 |  | ss_cold | 1.9997 | 2.0003 | met |
+| Extracted op-amp: differential phase margin, loaded by the amplify-phase MDAC | at least 55 | 67.235 | deg | ff_hot | 67.235 | 86.253 | met |
+| Extracted op-amp and CMFB: common-mode loop phase margin, loaded by the amplify-phase MDAC | at least 55 | 90.819 | deg | ss_cold | 90.819 | 97.024 | met |
 
 DRC shows no error and LVS matches on selpa_ota, selpa_sccmfb and selpa_mdac1. The cell areas,
 reported and not bound, are 9951 µm² for the op-amp, 3258 µm² for the CMFB and 46327 µm² for
@@ -210,41 +232,28 @@ test bug:
 
 ## Run times
 
-Each figure is the time of one run in the CI run of commit cc7dbe6 on 2026-12-23, read from the
-times of the files in its run folder, with up to eight runs sharing the eight cores of the
-machine, so it is close to the time on one core. The ramp and model runs include their model
-block runs (1.5 to 1.7 minutes at each corner).
+Each figure is the time of one run in the CI run of commit b9093bc on 2026-12-24 on two cores,
+read from the times of the files in its run folder, with two runs sharing the two cores, so it is
+close to the time on one core. The ramp and model runs include their model block runs.
 
-| configuration | bench | runs | minutes a run at tt | minutes a run, other corners | CPU-minutes in all |
-|---|---|---|---|---|---|
-| selpa | ramp | 3 | 25.5 | 26.3 (ss_cold), 25.9 (ff_hot) | 77.6 |
-| selpa | sine | 1 | 24.4 | | 24.4 |
-| selpa | wakeup | 3 | 8.1 | 8.1 (ss_cold), 8.2 (ff_hot) | 24.3 |
-| selpa | mdac1 | 30 | 0.92 to 1.17, 10 seeds a corner, at tt, ss_cold and ff_hot | | 31.6 |
-| selpa | power | 1 | 9.7 | | 9.7 |
-| selpa | cmp_offset | 20 | 0.26 to 0.35 | | 6.0 |
-| selpa | pd | 3 | 1.9 | 1.8 (ss_cold), 2.0 (ff_hot) | 5.7 |
-| selpa | model | 3 | 1.5 | 1.5 (ss_cold), 1.7 (ff_hot) | 4.7 |
-| selpa | opamp_ac | 3 | 0.34 | 0.35, 0.33 | 1.0 |
-| selpa | flow | 1 | 0.9 (no corner) | | 0.9 |
-| selpa | logic | 1 | under 0.1 (no corner) | | under 0.1 |
-| stage1 | mdac1 | 4 | 1.17 | 1.19 (ss_cold), 1.00 (ss_hot), 1.08 (ff_hot) | 4.4 |
-| stage1 | opamp_ac | 4 | 0.42 | 0.39 to 0.52 | 1.7 |
+| configuration | bench | runs | minutes a run | CPU-minutes in all |
+|---|---|---|---|---|
+| selpa | ramp | 3 | 19.73 to 21.06 | 60.9 |
+| selpa | mdac1 | 30 | 0.68 to 1.01 | 23.5 |
+| selpa | cmp_offset | 20 | 0.87 to 1.25 | 21.0 |
+| selpa | sine | 1 | 17.08 | 17.1 |
+| selpa | wakeup | 3 | 4.12 to 4.77 | 13.0 |
+| selpa | power | 1 | 9.35 | 9.3 |
+| selpa | model | 3 | 2.29 to 3.12 | 7.8 |
+| stage1 | mdac1 | 4 | 0.79 to 0.94 | 3.6 |
+| selpa | flow | 1 | 1.31 | 1.3 |
+| stage1 | opamp_ac | 4 | 0.25 to 0.35 | 1.3 |
+| selpa | pd | 3 | 0.36 to 0.44 | 1.2 |
+| selpa | opamp_ac | 3 | 0.26 to 0.28 | 0.8 |
+| selpa | logic | 1 | 0.01 | 0.0 |
 
-Extraction, DRC and LVS of the three drawn cells took 12 s. The planted faults took 29 s in the
-converter configuration (nulling resistor on opamp_ac, valid early on logic) and 80 s in the
-stage-1 configuration (array gap on DRC, feedback trim on mdac1 at four corners side by side).
-The whole CI run took 44 minutes on eight cores and 200 CPU-minutes (user and system time of
-`.ci/run`), over the plan's 180; on a two-core machine it would take about 100 minutes.
-
-The machine was slower in this run than in the CI run of 01995ff three hours earlier, which had
-the same decks except the comparator's two kick devices and the power run's integration method:
-there the whole run took 165 CPU-minutes, the ramp 21 minutes a corner, mdac1 0.80 to 0.97
-minute and cmp_offset 0.23 to 0.25 minute a run, and cmp_offset at tt alone took 26 s on this
-machine afterwards with either comparator. The run times therefore move by up to half with the
-machine. mdac1 (above 0.5 minute a run, and so the feedback-trim fault's bench at about 1
-minute), wakeup (above 6 minutes) and the CPU-minutes of this run are on the pending list. The
-time goes into the device models: the extracted layout gives one device a finger, so the drawn
-op-amp has 173 devices against its schematic's 39, and ngspice spends about 90 % of a run
-evaluating them (see the design notes). The power run takes gear and the logic's 110 cells as
-transistors, and has grown from 2.9 minutes (RTL, trapezoidal rule) to 9.7.
+`signoff/selpa.toml` took 86 minutes and 157.1 CPU-minutes. `signoff/stage1.toml` took 6 minutes and 9.0 CPU-minutes. The whole run took 93 minutes and 167.5 CPU-minutes. The plan allows 180 CPU-minutes and 110 minutes on two cores (CI's limit is 120).
+Against the CI run of cc7dbe6 the ramp, sine, wakeup and mdac1 runs are shorter because the
+drawn cells are simulated from their merged netlists (design notes, "Merged extracted
+netlists"), and pd and wakeup run shorter transients, while cmp_offset now runs the converter's
+timing and takes about a minute a seed against a fifth of one.

@@ -80,8 +80,8 @@ The limits are the specification's, and a stretch row gates nothing.
 | backward steps, same ramp | tt, ss_cold, ff_hot | 0 | at most 0 | converter |
 | stage-1 residue gain | tt, ss_cold, ff_hot, 10 mismatch seeds each, loaded by stage 2 | 1.9990 to 2.0008 | 1.98 to 2.02 | extracted stage 1, stage 2 as in the converter |
 | stage-1 residue gain, each decision region | tt, ss_cold, ss_hot, ff_hot | 1.9992 to 2.0001 | 1.98 to 2.02 | extracted stage 1 |
-| comparator offset sigma, stage threshold (±150 mV) | tt, 20 seeds, untrimmed, kickback included | 8.04 mV | at most 12 mV | schematic comparator and ladder, extracted op-amp and CMFB |
-| comparator offset sigma, outer flash threshold (±300 mV) | tt, 20 seeds, untrimmed, kickback included | 6.22 mV | at most 12 mV | schematic comparator and ladder, extracted op-amp and CMFB |
+| comparator offset sigma, stage threshold (±150 mV) | tt, 20 seeds, untrimmed, kickback included, on the converter's timing | 8.65 mV | at most 12 mV | schematic comparator, ladder and clock generator, extracted stage 1, `signoff sim` of 2026-12-24 (20 seeds; one seed of the CI run of b9093bc stopped on the bench's own read check) |
+| comparator offset sigma, outer flash threshold (±300 mV) | tt, 20 seeds, untrimmed, kickback included, on the converter's timing | 12.19 mV (not met, see Known limitations) | at most 12 mV | schematic comparator, ladder and clock generator, extracted stage 1, `signoff sim` of 2026-12-24 (20 seeds) |
 | op-amp DM phase margin, stage 1 | tt, ss_cold, ff_hot | 68.4, 73.8, 66.9 deg | at least 55 deg | extracted op-amp and CMFB |
 | op-amp DM phase margin, stages 2 to 4 | tt, ss_cold, ff_hot | 77.8, 86.6, 75.0 deg | at least 55 deg | extracted op-amp and CMFB |
 | CM loop phase margin, stage 1 | tt, ss_cold, ff_hot | 96.3, 89.9, 94.9 deg | at least 55 deg | extracted op-amp and CMFB |
@@ -89,16 +89,17 @@ The limits are the specification's, and a stretch row gates nothing.
 | wake-up, codes within 1 LSB of settled | after pd falls, tt, ss_cold, ff_hot | 0.175 µs | at most 1.5 µs | converter |
 | wake-up, valid risen | after pd falls, tt, ss_cold, ff_hot | 0.951 µs | at most 1.5 µs | converter |
 | wake-up, valid after the codes settle | tt, ss_cold, ff_hot | 0.776 µs | at least 0 | converter |
-| power-down supply current | clock stopped, ibias and reference currents excluded, tt, ss_cold, ff_hot | 0.90, 0.52, 4.87 µA | at most 5 µA | converter, gate-level logic |
+| power-down supply current | clock stopped, ibias and reference currents excluded, tt, ss_cold, ff_hot | 0.90, 0.52, 4.89 µA | at most 5 µA | converter, gate-level logic, CI run of b9093bc |
 | active power | 20 MS/s, full-scale square wave, tt | 3.24 mW, of which 0.21 mW from vddd (clock generator and logic) | at most 10 mW | converter, gate-level logic |
-| SNDR, 128-sample tone of 61 cycles (9.53 MHz) at -0.5 dBFS | tt | 36.66 dB | at least 34 dB (stretch) | converter |
-| SNDR, coherent tone of 509 cycles in 1024 samples (9.94 MHz) | tt, ss_cold, ff_hot | 37.46, 37.32, 37.49 dB | at least 35 dB at the worst corner (stretch) | model |
-| model against the transistors, largest code difference on the 128-sample ramp | tt, ss_cold, ff_hot | 1, 1, 0 LSB | at most 1 LSB | model and converter |
+| SNDR, 128-sample tone of 61 cycles (9.53 MHz) at -0.5 dBFS | tt | 36.64 dB | at least 34 dB (stretch) | converter, CI run of b9093bc |
+| SNDR, the same tone with every threshold saved | tt, ss_cold, ff_hot | 36.66, 34.39, 37.22 dB (ideal quantizer 37.32, 37.29, 37.34 dB) | none (the stretch row is judged on the model) | converter, stage 1 extracted by Magic, bench thresholds run outside CI on 2026-12-24 |
+| SNDR, coherent tone of 509 cycles in 1024 samples (9.94 MHz) | tt, ss_cold, ff_hot | 36.58, 34.93, 37.24 dB | at least 35 dB at the worst corner (stretch, not met at ss_cold) | model, CI run of b9093bc |
+| model against the transistors, largest code difference on the 128-sample ramp | tt, ss_cold, ff_hot | 1, 1, 1 LSB, on 7, 14, 2 of 128 samples | at most 1 LSB | model and converter, CI run of b9093bc |
 
 The loop-gain bench builds the amplify-phase MDAC from the product's cells around the extracted
 op-amp and CMFB, and adds the extracted capacitance of stage 1's summing and output nets. Of
 the power-down current at ff_hot, 2.12 µA flows from vddd, which feeds the clock generator and
-the logic; at tt it is 0.04 µA. The logic's 110 cells leak about 0.94 µA of it at ff_hot
+the logic, and 2.77 µA from vdda (CI run of b9093bc). The logic's 110 cells leak about 0.94 µA of it at ff_hot
 (design notes, section "Leakage of the gate-level logic at ff_hot").
 
 ## Logic
@@ -202,8 +203,19 @@ comparison of all five cells); only the way it loads the kit's PCell library has
 
 ## Known limitations
 
-These stand on the pending list of the sign-off and bind no row of the specification.
+These stand on the pending list of the sign-off. The first binds a row of the specification.
 
+- The comparators strobe as the phase that drives their stage's feedback falls, so the released
+  op-amps move the thresholds that the converter sees: +29.4 / +140.5 mV (stage / outer flash)
+  at tt, +78.8 / +201.9 mV at ss_cold and +15.3 / +81.6 mV at ff_hot (cmp_offset on the
+  converter's timing, nominal seed, runs of 2026-12-24). The outer flash comparators of a
+  near-full-scale tone never fire, the SNDR at ss_cold falls to 34.4 dB against the 35 dB of the
+  stretch row, and the outer flash threshold's offset sigma over 20 seeds is 12.19 mV against
+  at most 12 mV. A clock generator whose phase falls 1.5 to 1.9 ns after the strobe put the
+  nominal thresholds back within 2 to 18 mV, but every converter run on it stopped on a time step
+  too small (design notes, "Comparators decided as their stage let go").
+- The power-down current at ff_hot is 4.89 µA, within the specification's 5 µA, against the
+  4.0 µA that the plan asks for before the whole macro is drawn.
 - The output common mode of the extracted stage 1 at the end of the amplify phase reaches +25 mV
   against vcm at full swing (ss_cold, CI run of cc7dbe6 on 2026-12-23), where the plan allows
   ±15 mV. About 5 mV of it is the output stage's drain conductance, and the rest is not traced
@@ -212,8 +224,3 @@ These stand on the pending list of the sign-off and bind no row of the specifica
   28 to 46 mV above vdd at the three corners. It arises at the phase edges, from the phase
   lines' overshoot and from the switch's own nodes at turn-on (bootsw testbench on the
   schematic, 2026-12-23; design notes, section "Bootstrapped switch beyond the supply").
-- The comparators' kick on the op-amp output shifts their nominal thresholds most at the slow,
-  cold corners: +10.1 mV at the stage threshold and +21.2 mV at the outer flash threshold at
-  ss, 1.08 V, -40 C with fast passives, and +8.1 and +17.3 mV at ss_cold (cmp_offset at the
-  nominal seed, `signoff sim` runs of 2026-12-23, comparator, ladder and bias schematic, op-amp
-  and CMFB extracted). At the converter's input the flash shift is 1.3 mV (0.07 LSB).
