@@ -360,7 +360,7 @@ extracted gave R44. Rows on cells that are not drawn yet close with those cells.
      - 180 CPU-minutes as the target; the clean-clone run that the README names runs on two
        cores within 110 minutes, with no pending escape
      - `.ci/run` prints CPU-minutes; the README names the two-core run
-     - Met in the two-core run of CIHASH: 93 minutes and 167.5 CPU-minutes
+     - Met in the two-core run of b9093bc: 93 minutes and 167.5 CPU-minutes, though its converter configuration failed on one cmp_offset seed (design notes)
    * - R41
      - With one vss and joined substrate taps, joining the analog and digital rails inside the
        macro changes nothing that a check sees
