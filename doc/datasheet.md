@@ -80,8 +80,8 @@ The limits are the specification's, and a stretch row gates nothing.
 | backward steps, same ramp | tt, ss_cold, ff_hot | 0 | at most 0 | converter |
 | stage-1 residue gain | tt, ss_cold, ff_hot, 10 mismatch seeds each, loaded by stage 2 | 1.9990 to 2.0008 | 1.98 to 2.02 | extracted stage 1, stage 2 as in the converter |
 | stage-1 residue gain, each decision region | tt, ss_cold, ss_hot, ff_hot | 1.9992 to 2.0001 | 1.98 to 2.02 | extracted stage 1 |
-| comparator offset sigma, stage threshold (±150 mV) | tt, 20 seeds, untrimmed, kickback included, on the converter's timing | 8.65 mV | at most 12 mV | schematic comparator, ladder and clock generator, extracted stage 1, `signoff sim` of 2026-12-24 (20 seeds; one seed of the CI run of b9093bc stopped on the bench's own read check) |
-| comparator offset sigma, outer flash threshold (±300 mV) | tt, 20 seeds, untrimmed, kickback included, on the converter's timing | 12.19 mV (not met, see Known limitations) | at most 12 mV | schematic comparator, ladder and clock generator, extracted stage 1, `signoff sim` of 2026-12-24 (20 seeds) |
+| comparator offset sigma, stage threshold (±150 mV) | tt, 20 seeds, untrimmed, kickback included, on the converter's timing | 7.75 mV | at most 12 mV | schematic comparator, ladder and clock generator, extracted stage 1, `signoff sim` of 4a0379d on 2026-12-24 (20 seeds; one seed of the CI run of b9093bc stopped on the bench's own read check) |
+| comparator offset sigma, outer flash threshold (±300 mV) | tt, 20 seeds, untrimmed, kickback included, on the converter's timing | 13.47 mV (not met, see Known limitations) | at most 12 mV | schematic comparator, ladder and clock generator, extracted stage 1, `signoff sim` of 4a0379d on 2026-12-24 (20 seeds) |
 | op-amp DM phase margin, stage 1 | tt, ss_cold, ff_hot | 68.4, 73.8, 66.9 deg | at least 55 deg | extracted op-amp and CMFB |
 | op-amp DM phase margin, stages 2 to 4 | tt, ss_cold, ff_hot | 77.8, 86.6, 75.0 deg | at least 55 deg | extracted op-amp and CMFB |
 | CM loop phase margin, stage 1 | tt, ss_cold, ff_hot | 96.3, 89.9, 94.9 deg | at least 55 deg | extracted op-amp and CMFB |
@@ -210,7 +210,7 @@ These stand on the pending list of the sign-off. The first binds a row of the sp
   at tt, +78.8 / +201.9 mV at ss_cold and +15.3 / +81.6 mV at ff_hot (cmp_offset on the
   converter's timing, nominal seed, runs of 2026-12-24). The outer flash comparators of a
   near-full-scale tone never fire, the SNDR at ss_cold falls to 34.4 dB against the 35 dB of the
-  stretch row, and the outer flash threshold's offset sigma over 20 seeds is 12.19 mV against
+  stretch row, and the outer flash threshold's offset sigma over 20 seeds is 13.47 mV against
   at most 12 mV. A clock generator whose phase falls 1.5 to 1.9 ns after the strobe put the
   nominal thresholds back within 2 to 18 mV, but every converter run on it stopped on a time step
   too small (design notes, "Comparators decided as their stage let go").
